@@ -1,0 +1,33 @@
+# timeshaped-beta-channel
+
+CONFIG ?= signoff/channel.toml
+BENCH ?= chain
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: chain sim unit signoff test pending clean
+
+# ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
+chain:
+	signoff sim $(CONFIG) chain --corner tt
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# every configuration in signoff/, each included limits file aside
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+# CI: measurement tests, then the whole sign-off run; the verdict is its last line
+test: unit pending signoff
+
+clean:
+	rm -rf build

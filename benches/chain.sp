@@ -1,0 +1,28 @@
+chain: ten 2 fC events at 100 kHz through the whole channel
+.include ../circuits/channel.spice
+.include detector.spice
+
+* supplies and reference
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF 1u
+
+* detector, events at 10, 20 ... 100 us
+Xdet IN AVDD detector q=2f t0=10u period=10u count=10
+
+* test lines held low by their drivers
+Rsmall TEST_SMALL 0 100
+Rlarge TEST_LARGE 0 100
+
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
+
+.options method=gear reltol=1e-4
+.control
+save v(hit) v(xch.csa_out)
+tran 5n 110u
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.dat v(hit) v(xch.csa_out)
+.endc
+.end

@@ -1,0 +1,54 @@
+noise: equivalent noise charge at the comparator input, with the real bias and references
+.include ../circuits/channel.spice
+.include detector.spice
+
+* supplies; IREF carries the unit AC value that .noise refers its input to
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF dc 1u ac 1
+
+* a 0.2 fC event near the count threshold gives the small-signal gain
+Xdet IN AVDD detector q=0.2f t0=3u period=10u count=1
+Rsmall TEST_SMALL 0 100
+Rlarge TEST_LARGE 0 100
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
+
+* poly resistor alone, to show that the kit's rppd model makes thermal noise
+Xrtest RTEST 0 0 rppd w=1u l=20u
+Irtest 0 RTEST dc 10u ac 1
+Btemp TEMPERATURE 0 V = temper
+
+.options method=gear reltol=1e-4
+.control
+* output noise between SH_OUT and VTH, 100 Hz to 1 GHz; ngspice keeps vectors per plot, so the
+* figure crosses into the transient's plot as a variable
+noise v(xch.sh_out, xch.vth) Iref dec 20 100 1g
+let shaper_noise_v = onoise_total
+set shaper_noise = "$&shaper_noise_v"
+
+* signal of the small event at the same nodes
+tran 1n 6u
+meas tran baseline avg v(xch.sh_out) from=2u to=3u
+meas tran peak max v(xch.sh_out) from=3u to=5u
+let electrons = 0.2e-15/1.602177e-19
+let gain_uv_per_e = 1e6*(peak - baseline)/electrons
+let shaper_noise_uv = 1e6*$shaper_noise
+let enc = shaper_noise_uv/gain_uv_per_e
+echo "shaper_noise_uv = $&shaper_noise_uv"
+echo "gain_uv_per_e = $&gain_uv_per_e"
+echo "enc_e = $&enc"
+
+* rppd thermal noise against 4kTR
+op
+let resistance = v(rtest)/10e-6
+let kelvin = v(temperature) + 273.15
+set resistance = "$&resistance"
+set kelvin = "$&kelvin"
+noise v(rtest) Irtest lin 2 1meg 2meg
+setplot previous
+let expected = sqrt(4*1.380649e-23*$kelvin*$resistance)
+let ratio = onoise_spectrum[0]/expected
+echo "rppd_noise_ratio = $&ratio"
+.endc
+.end

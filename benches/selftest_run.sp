@@ -1,0 +1,26 @@
+selftest_run: both edges of both test lines, after one 2 fC detector event as the reference
+.include ../circuits/channel.spice
+.include detector.spice
+
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF 1u
+
+* reference event at 5 us; TEST_SMALL high 15 to 25 us, TEST_LARGE high 55 to 65 us
+Xdet IN AVDD detector q=2f t0=5u period=100u count=1
+Vsmall SMALL_DRIVE 0 pulse(0 {dvdd} 15u 2n 2n 10u 200u 1)
+Vlarge LARGE_DRIVE 0 pulse(0 {dvdd} 55u 2n 2n 10u 200u 1)
+Rsmall SMALL_DRIVE TEST_SMALL 100
+Rlarge LARGE_DRIVE TEST_LARGE 100
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
+
+.options method=gear reltol=1e-4
+.control
+save v(hit) v(xch.csa_out)
+tran 10n 95u
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.dat v(hit) v(xch.csa_out)
+.endc
+.end

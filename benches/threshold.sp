@@ -1,0 +1,78 @@
+threshold: input charge at which HIT just fires, bisected on one mismatch sample
+.include ../circuits/channel.spice
+.include detector.spice
+
+.param charge=0.2f
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF dc 1u ac 1
+
+* one event at 2 us
+Xdet IN AVDD detector q={charge} t0=2u period=10u count=1
+Rsmall TEST_SMALL 0 100
+Rlarge TEST_LARGE 0 100
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
+
+.options method=gear reltol=1e-4
+.control
+* ngspice keeps vectors per plot, so the search state lives in variables
+save v(hit) v(dvdd) v(xch.sh_out)
+set low = 0
+set high = 1
+set stray = 0
+set overflow = 0
+
+* the top of the range must fire
+alterparam charge = 1f
+reset
+tran 2n 3.5u
+if vecmax(v(hit)) < 0.5*vecmax(v(dvdd))
+  set overflow = 1
+end
+let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
+set fired_peak = "$&fired"
+
+* ten halvings of 0 to 1 fC
+repeat 10
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  let coulomb = middle*1e-15
+  alterparam charge = $&coulomb
+  reset
+  tran 2n 3.5u
+  let level = 0.5*vecmax(v(dvdd))
+  if vecmax(v(hit) * (time lt 2u)) > level
+    set stray = 1
+  end
+  if vecmax(v(hit)) > level
+    set high = $middle
+    let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
+    set fired_peak = "$&fired"
+  else
+    set low = $middle
+  end
+end
+
+* noise at the comparator input, for the margin of the threshold over the noise
+op
+let vth_mv = (v(xch.vth) - v(xch.vref_sh))*1000
+set vth_mv = "$&vth_mv"
+noise v(xch.sh_out, xch.vth) Iref dec 20 100 1g
+let margin = $fired_peak/onoise_total
+let threshold = $high
+let vth_mv = $vth_mv
+
+if $overflow > 0
+  echo "threshold: no hit at 1 fC; no threshold printed"
+else
+  if $stray > 0
+    echo "threshold: HIT fired before the event; no threshold printed"
+  else
+    echo "threshold_fc = $&threshold"
+    echo "vth_mv = $&vth_mv"
+    echo "threshold_over_enc = $&margin"
+  end
+end
+.endc
+.end

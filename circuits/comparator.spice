@@ -1,0 +1,57 @@
+* threshold comparator with hysteresis below VTH
+
+.subckt comparator AVDD DVDD VSS SH_OUT VTH HIT IB_CMP
+XMB IB_CMP IB_CMP AVDD AVDD sg13_hv_pmos w=4u l=2u          ; 1 uA reference
+XM5 TAIL IB_CMP AVDD AVDD sg13_hv_pmos w=32u l=2u ng=8      ; 8 uA tail
+
+* input pair
+XM1 N1 SH_OUT TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4      ; 100 um2, 0.45 mV sigma each
+XM2 A VTH TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4
+XM3 N1 N1 VSS VSS sg13_hv_nmos w=6u l=8u                   ; long load, low gm against the pair
+XM4 A N1 VSS VSS sg13_hv_nmos w=6u l=8u
+
+* hysteresis
+* While HIT is high a fixed share of the tail is added to A, which moves only the falling trip point
+* down by about 2 n UT Ih/Itail. With HIT low nothing is added, so the rising trip point stays at VTH.
+XMH1 H1 IB_CMP AVDD AVDD sg13_hv_pmos w=2.9u l=2u           ; 0.73 uA, 15 mV
+XMH2 A X1 H1 AVDD sg13_hv_pmos w=1u l=0.5u
+
+* supply detector
+* EN stays low until AVDD exceeds two PMOS diodes plus an NMOS threshold (about 2 V), and XMEN then
+* lets XM6 pull X1 down. Below that the first stage is not trusted, so X1 stays high.
+XMR NR IB_CMP AVDD AVDD sg13_hv_pmos w=1u l=2u              ; 0.25 uA
+XMNR NR NR VSS VSS sg13_hv_nmos w=1u l=4u
+XMD1 D1 D1 AVDD D1 sg13_hv_pmos w=1u l=2u
+XMD2 EN EN D1 EN sg13_hv_pmos w=1u l=2u
+XMNS EN NR VSS VSS sg13_hv_nmos w=1u l=4u                   ; 0.25 uA
+
+* gain stage
+XM6 X1 A S6 VSS sg13_hv_nmos w=1u l=2u                     ; small gate on A
+XMEN S6 EN S7 VSS sg13_hv_nmos w=4u l=0.5u
+* With no bias current NR is at VSS, so XMBP opens the pull-down whatever A does.
+XMBP S7 NR VSS VSS sg13_hv_nmos w=8u l=0.5u                 ; limits the pull-down to about 16 uA
+XM7 X1 IB_CMP AVDD AVDD sg13_hv_pmos w=12u l=2u ng=3        ; 3 uA
+* Keeps X1 high, so HIT low, when the bias current is missing; off while HIT is high.
+XMK X1 X2 AVDD AVDD sg13_hv_pmos w=0.5u l=40u
+
+* inverter on AVDD
+XMP8 X2 X1 AVDD AVDD sg13_hv_pmos w=2u l=0.5u
+XMN8 X2 X1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* level shift to DVDD
+* A weak NMOS puts the switching point high, so a partly powered AVDD side cannot raise HIT.
+XMP9 Y X2 DVDD DVDD sg13_hv_pmos w=4u l=0.5u
+XMN9 Y X2 VSS VSS sg13_hv_nmos w=0.5u l=1u
+XMP10 HIT Y DVDD DVDD sg13_lv_pmos w=2u l=0.13u
+XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* wire load estimates
+Cw1 TAIL VSS 5f
+Cw2 N1 VSS 5f
+Cw3 A VSS 5f
+Cw4 X1 VSS 5f
+Cw5 X2 VSS 5f
+Cw6 Y VSS 5f
+Cw7 EN VSS 5f
+Cw8 HIT VSS 10f
+.ends comparator
