@@ -1,4 +1,6 @@
 csa loop gain with the detector and the follower as load
+* the loop is broken between the csa's own subcircuits, so their file is read here
+.include ../circuits/csa.spice
 .include detector.spice
 
 * supplies and bias stand-ins
@@ -12,8 +14,8 @@ IBSF ib_sf 0 1u
 XDET in avdd detector q=0 count=0
 
 * csa split at the inverting input
-XOTA avdd 0 vcom loop_forward csa_out ib_csa csa_ota
-XFEEDBACK 0 in csa_out vcom ifb_csa csa_feedback
+XOTA avdd 0 vcom loop_forward csa_out ib_csa 0 csa_ota
+XFEEDBACK 0 in csa_out vcom ifb_csa 0 csa_feedback
 
 * loop probe: voltage source in the loop, current source into the forward side
 VPROBE loop_forward in dc 0 ac 0
@@ -21,8 +23,8 @@ IPROBE 0 loop_forward dc 0 ac 0
 
 * follower and shaper input
 XSF avdd 0 csa_out sf_out ib_sf follower
-CSHAPER sf_out shaper_in 4p
-RSHAPER shaper_in ground_virtual 37.5k
+CSHAPER sf_out shaper_in 2p
+RSHAPER shaper_in ground_virtual 75k
 VGROUND ground_virtual 0 1.0
 
 .control

@@ -1,4 +1,6 @@
 shaper loop stability with the comparator as load
+* the loop is broken between the shaper's own subcircuits, so their file is read here
+.include ../circuits/shaper.spice
 
 * supplies and bias stand-ins
 VAVDD AVDD 0 {vdd}
@@ -20,7 +22,7 @@ Vbreak INN_NET INN_AMP dc 0 ac 1
 Ibreak 0 INN_NET dc 0 ac 0
 
 * comparator load
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP 0 comparator
 CHIT HIT 0 20f
 
 .control

@@ -2,7 +2,8 @@ startup: DVDD first, AVDD ramped over 10 us, one 2 fC event at 200 us
 .include ../circuits/channel.spice
 .include detector.spice
 
-* every node starts at 0 V (uic); AVDD ramps from 2 us to 12 us
+* The operating point has DVDD up and AVDD at 0 V, the state before the ramp; AVDD then ramps
+* from 2 us to 12 us
 Vavdd AVDD 0 pwl(0 0 2u 0 12u {vdd})
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
@@ -16,7 +17,7 @@ Chit HIT 0 20f
 .options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out)
-tran 10n 220u uic
+tran 10n 220u
 set wr_singlescale
 set wr_vecnames
 wrdata pulses.dat v(hit) v(xch.csa_out)

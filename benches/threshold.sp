@@ -16,7 +16,8 @@ Chit HIT 0 20f
 
 .options method=gear reltol=1e-4
 .control
-* ngspice keeps vectors per plot, so the search state lives in variables
+* ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
+* joins its words, so every test compares two plain vectors
 save v(hit) v(dvdd) v(xch.sh_out)
 set low = 0
 set high = 1
@@ -27,7 +28,9 @@ set overflow = 0
 alterparam charge = 1f
 reset
 tran 2n 3.5u
-if vecmax(v(hit)) < 0.5*vecmax(v(dvdd))
+let level = 0.5*vecmax(v(dvdd))
+let top = vecmax(v(hit))
+if top < level
   set overflow = 1
 end
 let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
@@ -42,10 +45,12 @@ repeat 10
   reset
   tran 2n 3.5u
   let level = 0.5*vecmax(v(dvdd))
-  if vecmax(v(hit) * (time lt 2u)) > level
+  let early = vecmax(v(hit) * (time lt 2u))
+  let top = vecmax(v(hit))
+  if early > level
     set stray = 1
   end
-  if vecmax(v(hit)) > level
+  if top > level
     set high = $middle
     let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
     set fired_peak = "$&fired"

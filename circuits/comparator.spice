@@ -1,6 +1,6 @@
 * threshold comparator with hysteresis below VTH
 
-.subckt comparator AVDD DVDD VSS SH_OUT VTH HIT IB_CMP
+.subckt comparator AVDD DVDD VSS SH_OUT VTH HIT IB_CMP POR
 XMB IB_CMP IB_CMP AVDD AVDD sg13_hv_pmos w=4u l=2u          ; 1 uA reference
 XM5 TAIL IB_CMP AVDD AVDD sg13_hv_pmos w=32u l=2u ng=8      ; 8 uA tail
 
@@ -9,6 +9,13 @@ XM1 N1 SH_OUT TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4      ; 100 um2, 0.45 mV s
 XM2 A VTH TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4
 XM3 N1 N1 VSS VSS sg13_hv_nmos w=6u l=8u                   ; long load, low gm against the pair
 XM4 A N1 VSS VSS sg13_hv_nmos w=6u l=8u
+
+* clamp
+* Without it A climbs to the tail once SH_OUT passes VTH, XM2 falls into triode, and its channel
+* charge kicks VTH, VREF_SH and VCOM by about 0.1 V. Two wide diodes hold A near 1.3 V instead,
+* below the lowest tail (1.68 V at fast_hot).
+XMCL1 A A CL VSS sg13_hv_nmos w=20u l=1u ng=2
+XMCL2 CL CL VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 
 * hysteresis
 * While HIT is high a fixed share of the tail is added to A, which moves only the falling trip point
@@ -29,14 +36,33 @@ XMNS EN NR VSS VSS sg13_hv_nmos w=1u l=4u                   ; 0.25 uA
 XM6 X1 A S6 VSS sg13_hv_nmos w=1u l=2u                     ; small gate on A
 XMEN S6 EN S7 VSS sg13_hv_nmos w=4u l=0.5u
 * With no bias current NR is at VSS, so XMBP opens the pull-down whatever A does.
-XMBP S7 NR VSS VSS sg13_hv_nmos w=8u l=0.5u                 ; limits the pull-down to about 16 uA
+XMBP S7 NR S8 VSS sg13_hv_nmos w=8u l=0.5u                  ; limits the pull-down to about 16 uA
+XMPR S8 PORB VSS VSS sg13_hv_nmos w=8u l=0.5u
+
+* reset
+* The inverter trips near 0.8 V of POR, well after the csa's reset switch has opened near 1.8 V,
+* so the settling of the chain never reaches HIT.
+XMPORP PORB POR AVDD AVDD sg13_hv_pmos w=1u l=8u               ; weak, low trip point
+XMPORN PORB POR VSS VSS sg13_hv_nmos w=2u l=0.5u
 XM7 X1 IB_CMP AVDD AVDD sg13_hv_pmos w=12u l=2u ng=3        ; 3 uA
 * Keeps X1 high, so HIT low, when the bias current is missing; off while HIT is high.
 XMK X1 X2 AVDD AVDD sg13_hv_pmos w=0.5u l=40u
+* Holds X1 at AVDD while the supply detector is off; from a cold start the keeper alone loses
+* to the AVDD inverter, whose output rises with the supply. EN only reaches AVDD less two
+* diodes, so two inverters take it to the rails first.
+XMENP1 ENB EN AVDD AVDD sg13_hv_pmos w=1u l=2u                ; weak, EN high is AVDD - 1 V
+XMENN1 ENB EN VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMENP2 ENR ENB AVDD AVDD sg13_hv_pmos w=1u l=0.5u
+XMENN2 ENR ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMPOR X1 ENR AVDD AVDD sg13_hv_pmos w=2u l=0.5u
 
 * inverter on AVDD
 XMP8 X2 X1 AVDD AVDD sg13_hv_pmos w=2u l=0.5u
 XMN8 X2 X1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* Below about 1 V of AVDD the inverter above is too weak to hold X2 low, so a long NMOS on DVDD,
+* which is present first, does it.
+XMX2 X2 DVDD VSS VSS sg13_hv_nmos w=0.5u l=20u
 
 * level shift to DVDD
 * A weak NMOS puts the switching point high, so a partly powered AVDD side cannot raise HIT.
@@ -54,4 +80,8 @@ Cw5 X2 VSS 5f
 Cw6 Y VSS 5f
 Cw7 EN VSS 5f
 Cw8 HIT VSS 10f
+Cw9 ENB VSS 3f
+Cw10 ENR VSS 3f
+Cw11 PORB VSS 3f
+Cw12 CL VSS 2f
 .ends comparator

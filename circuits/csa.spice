@@ -1,6 +1,6 @@
 * Charge-sensitive amplifier with constant-current PMOS feedback
 
-.subckt csa_ota AVDD VSS VCOM INN OUT IB
+.subckt csa_ota AVDD VSS VCOM INN OUT IB POR
 
 * VCOM filter
 * Only the non-inverting input sits on the filtered node. A few fF from OUT onto this node
@@ -8,6 +8,9 @@
 XRCOM1 VCOM com_mid VSS rhigh w=0.5u l=550u
 XRCOM2 com_mid vcom_filtered VSS rhigh w=0.5u l=550u             ; 3.2 MOhm in total
 XCCOM vcom_filtered VSS cap_cmim w=73u l=73u                     ; 8 pF, filter noise near 20 e
+* The filter settles in about 25 us a time constant, and after reset each 0.1 mV it still has to
+* move reaches IN as 0.1 fC, so it is bypassed until POR falls.
+XMFAST VCOM POR vcom_filtered VSS sg13_hv_nmos w=1u l=2u
 
 * reference, gate filter and tail
 * The mirror gates sit behind an RC at 80 kHz, so the reference diode's noise and that of
@@ -58,7 +61,7 @@ CWCOM vcom_filtered VSS 5f
 .ends csa_ota
 
 
-.subckt csa_feedback VSS IN OUT VCOM IFB
+.subckt csa_feedback VSS IN OUT VCOM IFB POR
 
 * feedback capacitor
 XCF IN OUT cap_cmim w=2.53u l=2.53u                            ; 10 fF, bottom plate on the driven side
@@ -99,13 +102,18 @@ XMN1_23 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 XMN1_24 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 XMN1_25 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 
+* reset across Cf
+* The supply ramp pumps about 3 pC into IN through the detector capacitance, which MP2 alone would
+* take some 100 us to return, so XMRST closes the loop around Cf until POR falls.
+XMRST IN POR OUT VSS sg13_hv_nmos w=1u l=2u                    ; long, for low leakage hot
+
 * wire load estimates
 CWIN IN VSS 20f
 CWVFB VFB VSS 5f
 .ends csa_feedback
 
 
-.subckt csa AVDD VSS IN CSA_OUT VCOM IB_CSA IFB_CSA
-XOTA AVDD VSS VCOM IN CSA_OUT IB_CSA csa_ota
-XFEEDBACK VSS IN CSA_OUT VCOM IFB_CSA csa_feedback
+.subckt csa AVDD VSS IN CSA_OUT VCOM IB_CSA IFB_CSA POR
+XOTA AVDD VSS VCOM IN CSA_OUT IB_CSA POR csa_ota
+XFEEDBACK VSS IN CSA_OUT VCOM IFB_CSA POR csa_feedback
 .ends csa

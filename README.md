@@ -1,0 +1,71 @@
+# timeshaped-beta-channel
+
+An analog front end for beta-decay true random number generators on IHP SG13G2. A reverse-biased PIN
+diode under a Ni-63 source collects 0.3 to 3 fC for each beta event. The channel turns every event
+above 0.3 fC into one pulse on a 1.2 V logic output, at up to 100 kevents/s, from a 3.0 to 3.6 V
+analog supply over 0 to 70 C. All analog blocks use the kit's sg13_hv devices, rppd and rhigh
+resistors and cap_cmim capacitors.
+
+The chain is a charge-sensitive amplifier (CSA), a PMOS source follower, a CR-RC shaper with an
+active integrator, and a continuous-time comparator with hysteresis. What sets the design apart is
+the CSA feedback. The feedback PMOS MP2 across Cf takes its gate from MP3, a diode-connected PMOS
+returned to VCOM that carries 2 nA, made from a 50 nA leg by a 25:1 NMOS mirror. Once an event
+arrives, MP2 discharges Cf at a constant 1 nA, so the gain and the recovery follow that current
+rather than a gate bias that drifts with process, supply and temperature.
+
+```
+            TEST_SMALL TEST_LARGE (DVDD logic)
+                 |        |
+             +---v--------v---+
+             |    selftest    |  20 fF cap_cmim, rppd taps, fast rise, slow return
+             +-------+--------+
+                     | INJ (bottom plate; top plate on IN)
+ detector ---- IN ---+--> csa --> follower --> shaper --> comparator --> HIT (DVDD)
+ (1 pF, Q pulse,        |  CSA_OUT      SF_OUT     SH_OUT        ^
+  leakage)              |                          ^ VREF_SH     | VTH
+                     VCOM, VFB <------ bias -------+-------------+
+                                        ^ IREF 1 uA
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | logic supply of the output stage and the up-shifters |
+| VSS | ground | 0 V | common ground of both supplies |
+| IN | input | VCOM (about 1.2 V) | detector anode; the cathode is biased at AVDD |
+| IREF | input | about 0.65 V | 1 uA reference current |
+| TEST_SMALL | input | DVDD logic | high steps the injection node by 25 mV (0.5 fC) |
+| TEST_LARGE | input | DVDD logic | high steps the injection node by 100 mV (2 fC) |
+| HIT | output | DVDD logic | one pulse for each event above threshold; low while AVDD is off |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
+| benches/ | ngspice decks, one a sign-off bench, the detector's bench model and the pulse measurement script |
+| signoff/ | channel.toml (benches and the project's own rows), the locked channel.limits.toml, and the list of open items |
+| tests/ | tests of the pulse measurement script, and their input cases |
+| doc/ | the design review table and the notes on design failures |
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and `signoff`, the sign-off tool
+of this project's machines. `signoff` is required: it runs every bench at every corner and holds each
+figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
+| `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
+| `make test` | the CI check: the measurement tests, the open items, then `signoff run` on each configuration |
+
+`.ci/run` installs what the checks use and calls `make test`. A whole run takes about
+RUN_MINUTES minutes on eight cores.
