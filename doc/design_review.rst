@@ -55,7 +55,9 @@ listed in ``signoff/pending``.
      - With DVDD up and AVDD still off, the gain stage sits at 0 V and an inverter on DVDD
        drives HIT high, a pulse outside any event window.
      - serious
-     - The output polarity is chosen so that an unpowered AVDD side leaves HIT low.
+     - The output polarity is chosen so that an unpowered AVDD side leaves HIT low. A supply
+       detector and the power-on reset from the bias block also hold the comparator off until
+       the chain has settled.
      - ``startup`` at every corner: DVDD first, AVDD ramped over 10 us, no pulse before the
        event at 200 us.
    * - 6

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the channel, with its cause and the fix that went in.
-All of them were found on the schematic, in block-level ngspice runs made while designing. Those runs
-are not part of CI, and the figures quoted here are theirs.
+All of them were found on the schematic, in ngspice runs made while designing: block benches, and
+the channel's own benches at one corner. The figures quoted here are from those runs, not from CI.
 
 CSA: positive loop through the filtered VCOM
 --------------------------------------------
@@ -73,3 +73,63 @@ Shaper: loop bandwidth halved by a long load
 --------------------------------------------
 A 16 um long load mirror put a pole low enough to halve the shaper loop's bandwidth (7.3 MHz at
 fast_hot) and double the comparator's delay. Loads of 6 um by 8 um are used in both.
+
+Channel: false pulses during the supply ramp
+--------------------------------------------
+The first startup run counted four stray pulses. The AVDD ramp pumps about 3 pC into IN through
+the detector's 1 pF, and the CSA output sat at its lower rail for some 100 us while MP2 returned
+that charge at nanoamperes. The shaper turned the recovery into pulses, and the comparator counted
+them as soon as its supply detector let it. The bias block now makes POR, a node lifted by the
+ramp through 0.2 pF and drained by about 8 nA. While POR is high, an NMOS across Cf closes the
+CSA loop, another bypasses the VCOM filter so that it settles with VCOM, and the comparator's
+pull-down is cut. The comparator's inverter on POR trips near 0.8 V, well after the csa's
+switches have opened near 1.8 V, so the settling of the chain never reaches HIT.
+
+Comparator: HIT high below 1 V of AVDD
+--------------------------------------
+With DVDD up and AVDD near 0.7 V, the keeper on X1 lost to the AVDD-side inverter, whose output
+rose with the supply and pulled the DVDD inverter halfway. X1 is now held at AVDD by a PMOS
+driven from the supply detector (EN, taken to the rails by two inverters), and a long NMOS gated
+by DVDD holds X2 low while the AVDD inverter is too weak to.
+
+Channel: two counts for each event at fast_hot
+----------------------------------------------
+At fast_hot every 2 fC event gave two pulses of 0.34 and 0.37 us. When SH_OUT passed VTH, the
+first-stage output of the comparator climbed to the tail and pushed XM2 into triode, and its
+channel charge kicked VTH by 55 mV. VCOM sat at the top of the same resistor string, so it moved
+by up to 100 mV. Even through the csa's 26 us filter that moved the OTA's reference by about
+2 mV, and the 1 pF detector turned it into 2 fC, so the CSA output recovered in 0.4 us and the
+shaper rang through the threshold again. Two wide diodes now clamp the first-stage output below
+the tail, VCOM has its own branch with 4 pF, and the PMOS gate line of the bias block is
+decoupled to AVDD. The chain then counts ten of ten at fast_hot with 0.55 us pulses.
+
+Threshold window at fast_hot and tt (open)
+------------------------------------------
+The window rows ask that, at every corner, the count threshold less three sigma of mismatch lies
+above 5.5 times the noise at the comparator input, and the threshold plus three sigma below
+0.3 fC. Thirty mismatch samples a corner give these means (sigma in brackets):
+
+=========  ===================  ====================
+Corner     Threshold (fC)       Threshold over noise
+=========  ===================  ====================
+tt         0.191 (0.010)        6.27 (0.31)
+slow_cold  0.232 (0.012)        8.57 (0.43)
+slow_hot   0.231 (0.011)        7.46 (0.33)
+fast_hot   0.156 (0.008)        4.48 (0.21)
+=========  ===================  ====================
+
+The upper row holds everywhere (0.268 fC at slow_cold), the lower one fails at fast_hot (3.84) and
+at tt (5.34).
+
+Attempt 1 was the first cut above. Attempt 2 cut the folding sinks of the csa from W/L = 10 to 4
+to lower their noise. The noise bench at fast_hot went from 201 e to 195 e, while the OTA's gain
+fell from 82 dB to 74 dB, so the change was taken back.
+
+No retune of VTH alone can close the window. The threshold moves by 1.48 from fast_hot to
+slow_cold, because VTH - VREF_SH follows the rppd sheet and the charge gain follows Cf, and both
+move the same way. Meeting 5.5 times 217 e at fast_hot needs a mean of 0.215 fC there, which puts
+slow_cold at 0.318 fC, above the 0.3 fC limit. Two changes remain: VTH - VREF_SH from a bandgap
+over a ratio of rppd, so that only Cf moves the threshold, and more current in the csa's input pair
+(about 0.85 times the series noise for 50 uA a side). Either alone falls short by the arithmetic
+above, so both are expected to be needed. The figures come from the sign-off run of this revision
+(schematic, `signoff run signoff/channel.toml`).

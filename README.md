@@ -29,7 +29,32 @@ rather than a gate bias that drifts with process, supply and temperature.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/channel.toml` (the CI run of `make test`) on this
+revision's schematics, with estimated wire loads and no extracted layout yet. Rows with mismatch use
+30 fixed-seed samples a corner. ENC is a `.noise` estimate, since ngspice transients carry no
+device noise.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| 2 fC events counted once, of ten at 100 kHz | 10 | 10 | 10 | 10 | 10 | met |
+| Pulse width for 2 fC (us) | 0.4 to 1.5 | 0.62 | 0.70 | 0.73 | 0.55 | met |
+| CSA step for 2 fC (mV) | spread 15 % | 199.4 | 184.4 | 182.7 | 215.9 | met, spread 8.4 % |
+| CSA loop phase margin (deg) | 55 | 77.5 | 76.8 | 76.9 | 78.4 | met |
+| Shaper loop phase margin (deg) | 55 | 76.0 | 78.6 | 79.2 | 74.3 | met |
+| Start-up from a 10 us ramp: event counted, no stray pulse | 1 | 1 | 1 | 1 | 1 | met |
+| Threshold mismatch sigma (fC) | 0.05 | 0.010 | | | | met |
+| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.222 | 0.268 | 0.265 | 0.181 | met |
+| Threshold over noise, mean less 3 sigma | 5.5 | 5.34 | 7.28 | 6.46 | 3.84 | missed at tt and fast_hot |
+| ENC (e rms) | 300 (stretch 200) | 189 | | 200 | | met |
+| Idle supply current, AVDD and DVDD (uA) | 200 | 145.5 | | | | met |
+| Self-test hits, rising edges (0.5 fC, 2 fC) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| Self-test hits after falling edges | 0 | 0 | 0 | 0 | 0 | met |
+| Self-test charge, small step (fC) | 0.375 to 0.625 | 0.50 | 0.59 | 0.60 | 0.42 | met |
+| Self-test charge, large step (fC) | 1.5 to 2.5 | 1.90 | 2.25 | 2.30 | 1.58 | met |
+
+The model, the sequencer and its flow, the drawn csa and the planted faults are not built yet.
+Their rows, and the missed threshold window, stand in `signoff/pending`, so the run ends in
+`SIGNOFF OPEN`.
 
 ## Ports
 
@@ -68,4 +93,4 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make test` | the CI check: the measurement tests, the open items, then `signoff run` on each configuration |
 
 `.ci/run` installs what the checks use and calls `make test`. A whole run takes about
-RUN_MINUTES minutes on eight cores.
+15 minutes on eight cores.
