@@ -55,7 +55,7 @@ XRREF4 NREF3 VSS VSS rppd w=0.5u l=245u
 
 * power-on reset
 * XCPOR lifts POR with the AVDD ramp and a sink of about 8 nA drains it, so POR holds the csa's
-* reset for some 40 us after the ramp and the comparator's for some 25 us more.
+* reset for some 25 us after a 10 us ramp at tt, and the comparator's for some 30 us more.
 XCPOR POR AVDD cap_cmim w=11.5u l=11.5u                      ; 0.2 pF
 XMPORS POR IREF VSS VSS sg13_hv_nmos w=0.5u l=25u             ; 1/125 of the reference unit
 

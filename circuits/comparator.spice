@@ -12,8 +12,8 @@ XM4 A N1 VSS VSS sg13_hv_nmos w=6u l=8u
 
 * clamp
 * Without it A climbs to the tail once SH_OUT passes VTH, XM2 falls into triode, and its channel
-* charge kicks VTH, VREF_SH and VCOM by about 0.1 V. Two wide diodes hold A near 1.3 V instead,
-* below the lowest tail (1.68 V at fast_hot).
+* charge kicks VTH, VREF_SH and VCOM by about 0.1 V. Two wide diodes hold A under 1.4 V instead,
+* below the tail (1.48 V at its lowest during a fast_hot event).
 XMCL1 A A CL VSS sg13_hv_nmos w=20u l=1u ng=2
 XMCL2 CL CL VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 
@@ -39,11 +39,7 @@ XMEN S6 EN S7 VSS sg13_hv_nmos w=4u l=0.5u
 XMBP S7 NR S8 VSS sg13_hv_nmos w=8u l=0.5u                  ; limits the pull-down to about 16 uA
 XMPR S8 PORB VSS VSS sg13_hv_nmos w=8u l=0.5u
 
-* reset
-* The inverter trips near 0.8 V of POR, well after the csa's reset switch has opened near 1.8 V,
-* so the settling of the chain never reaches HIT.
-XMPORP PORB POR AVDD AVDD sg13_hv_pmos w=1u l=8u               ; weak, low trip point
-XMPORN PORB POR VSS VSS sg13_hv_nmos w=2u l=0.5u
+* pull-ups on X1
 XM7 X1 IB_CMP AVDD AVDD sg13_hv_pmos w=12u l=2u ng=3        ; 3 uA
 * Keeps X1 high, so HIT low, when the bias current is missing; off while HIT is high.
 XMK X1 X2 AVDD AVDD sg13_hv_pmos w=0.5u l=40u
@@ -55,6 +51,12 @@ XMENN1 ENB EN VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMENP2 ENR ENB AVDD AVDD sg13_hv_pmos w=1u l=0.5u
 XMENN2 ENR ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMPOR X1 ENR AVDD AVDD sg13_hv_pmos w=2u l=0.5u
+
+* reset
+* The inverter trips near 0.8 V of POR, well after the csa's reset switch has opened near 1.8 V,
+* so the settling of the chain never reaches HIT.
+XMPORP PORB POR AVDD AVDD sg13_hv_pmos w=1u l=8u               ; weak, low trip point
+XMPORN PORB POR VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * inverter on AVDD
 XMP8 X2 X1 AVDD AVDD sg13_hv_pmos w=2u l=0.5u
