@@ -8,7 +8,7 @@
 XRCOM1 VCOM com_mid VSS rhigh w=0.5u l=550u
 XRCOM2 com_mid vcom_filtered VSS rhigh w=0.5u l=550u             ; 3.2 MOhm in total
 XCCOM vcom_filtered VSS cap_cmim w=73u l=73u                     ; 8 pF, filter noise near 20 e
-* The filter settles in about 25 us a time constant, and after reset each 0.1 mV it still has to
+* The filter's time constant is about 25 us, and after reset each 0.1 mV it still has to
 * move reaches IN as 0.1 fC, so it is bypassed until POR falls.
 XMFAST VCOM POR vcom_filtered VSS sg13_hv_nmos w=1u l=2u
 
