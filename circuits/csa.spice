@@ -113,7 +113,7 @@ CWVFB VFB VSS 5f
 .ends csa_feedback
 
 
-.subckt csa AVDD VSS IN CSA_OUT VCOM IB_CSA IFB_CSA POR
-XOTA AVDD VSS VCOM IN CSA_OUT IB_CSA POR csa_ota
+.subckt csa AVDD VSS IN INN CSA_OUT VCOM IB_CSA IFB_CSA POR
+XOTA AVDD VSS VCOM INN CSA_OUT IB_CSA POR csa_ota
 XFEEDBACK VSS IN CSA_OUT VCOM IFB_CSA POR csa_feedback
 .ends csa
