@@ -31,3 +31,15 @@ test: unit pending signoff
 
 clean:
 	rm -rf build
+
+# drawn csa: build/layout/csa.gds from the klayout.db script, and its picture in doc/
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: layout layout-png
+
+layout:
+	klayout -zz -r layout/csa.py
+
+layout-png: layout
+	klayout -zz -r layout/csa_png.py

@@ -51,13 +51,6 @@ XMSINKP cascp cascn degen_replica VSS sg13_hv_nmos w=2u l=1u   ; replica of the 
 XRDEGR degen_replica VSS VSS rppd w=0.5u l=360u
 XCCASP cascp AVDD cap_cmim w=36u l=36u                         ; 2 pF
 
-* wire load estimates
-CWOUT OUT VSS 10f
-CWFOLDA fold_a VSS 5f
-CWFOLDB fold_b VSS 5f
-CWTAIL tail VSS 5f
-CWMIRROR mirror VSS 3f
-CWCOM vcom_filtered VSS 5f
 .ends csa_ota
 
 
@@ -107,9 +100,6 @@ XMN1_25 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 * take some 100 us to return, so XMRST closes the loop around Cf until POR falls.
 XMRST IN POR OUT VSS sg13_hv_nmos w=1u l=2u                    ; long, for low leakage hot
 
-* wire load estimates
-CWIN IN VSS 20f
-CWVFB VFB VSS 5f
 .ends csa_feedback
 
 
