@@ -1,18 +1,22 @@
 shaper loop stability with the comparator as load
-* the loop is broken between the shaper's own subcircuits, so their file is read here
+* every block is read here, since the loop is broken inside the shaper
+.include ../circuits/bias.spice
+.include ../circuits/csa.spice
+.include ../circuits/follower.spice
 .include ../circuits/shaper.spice
+.include ../circuits/comparator.spice
+.include detector.spice
 
-* supplies and bias stand-ins
+* supplies and reference
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-IBSH IB_SH 0 1u
-IBCMP IB_CMP 0 1u
-VREF VREF_SH 0 1.0
-VTHR VTH 0 1.04
+IREF AVDD IREF 1u
 
-* follower output, about 5 kOhm
-VSF SF_SOURCE 0 2.1
-RSF SF_SOURCE SF_OUT 5k
+* bias block, detector and csa with its loop closed, then the follower
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR bias
+Xdet IN AVDD detector q=0 count=0
+Xcsa AVDD 0 IN IN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
+Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
 
 * shaper opened at the inverting input
 * The network node is driven by Vbreak and Ibreak for the two injections of Tian's method.
@@ -22,11 +26,18 @@ Vbreak INN_NET INN_AMP dc 0 ac 1
 Ibreak 0 INN_NET dc 0 ac 0
 
 * comparator load
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP 0 comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
 CHIT HIT 0 20f
 
+.options method=gear reltol=1e-4
 .control
 op
+let v_bg = v(xbias.vbg)
+echo "v_bg = $&v_bg"
+set bandgap_ok = 0
+if (v_bg ge 1.1) & (v_bg le 1.3)
+  set bandgap_ok = 1
+end
 
 * voltage injection, then current injection
 ac dec 50 1 1g
@@ -35,6 +46,10 @@ alter ibreak acmag = 1
 ac dec 50 1 1g
 
 let ok = 1
+if $bandgap_ok < 1
+  echo "shaper_loop error: V_BG outside 1.1 to 1.3 V"
+  let ok = 0
+end
 let baseline_mv = 1000*(op1.v(sh_out)-op1.v(vref_sh))
 if abs(baseline_mv) > 20
   echo "shaper_loop error: SH_OUT sits $&baseline_mv mV from VREF_SH"
@@ -80,8 +95,12 @@ if abs(phase_at_ugf) > 360
   let ok = 0
 end
 
+let pm_deg = 180+phase_at_ugf
+if (pm_deg < 0) | (pm_deg > 180)
+  echo "shaper_loop error: loop phase unwrapped past 0 or -360 deg at the crossing ($&pm_deg deg of margin), no plain negative loop"
+  let ok = 0
+end
 if ok > 0
-  let pm_deg = 180+phase_at_ugf
   echo "pm_deg = $&pm_deg"
   echo "ugf_hz = $&ugf_hz"
   echo "dc_gain_db = $&dc_gain_db"
