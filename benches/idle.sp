@@ -15,15 +15,20 @@ Chit HIT 0 20f
 * AVDD current includes the 1 uA reference, which the bench draws from AVDD
 .options method=gear reltol=1e-4
 .control
-save i(vavdd) i(vdvdd) v(hit)
+save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg)
 tran 10n 30u
 meas tran avdd_current avg i(vavdd) from=20u to=30u
 meas tran dvdd_current avg i(vdvdd) from=20u to=30u
 let supply = -(avdd_current + dvdd_current)*1e6
 let avdd_ua = -avdd_current*1e6
 let dvdd_ua = -dvdd_current*1e6
-echo "supply_ua = $&supply"
-echo "avdd_ua = $&avdd_ua"
-echo "dvdd_ua = $&dvdd_ua"
+meas tran v_bg find v(xch.xbias.vbg) at=30u
+if (v_bg ge 1.1) & (v_bg le 1.3)
+  echo "supply_ua = $&supply"
+  echo "avdd_ua = $&avdd_ua"
+  echo "dvdd_ua = $&dvdd_ua"
+else
+  echo "idle: V_BG outside 1.1 to 1.3 V, no figure"
+end
 .endc
 .end

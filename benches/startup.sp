@@ -16,10 +16,19 @@ Chit HIT 0 20f
 
 .options method=gear reltol=1e-4
 .control
-save v(hit) v(xch.csa_out)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 10n 220u
 set wr_singlescale
 set wr_vecnames
-wrdata pulses.dat v(hit) v(xch.csa_out)
+
+* no waves, so no figures, unless the bandgap ran throughout
+meas tran v_bg_low min v(xch.xbias.vbg) from=50u to=220u
+meas tran v_bg_high max v(xch.xbias.vbg) from=50u to=220u
+meas tran v_bg find v(xch.xbias.vbg) at=220u
+if (v_bg_low ge 1.1) & (v_bg_high le 1.3)
+  wrdata pulses.dat v(hit) v(xch.csa_out)
+else
+  echo "startup: V_BG left 1.1 to 1.3 V ($&v_bg_low to $&v_bg_high V), no waves written"
+end
 .endc
 .end

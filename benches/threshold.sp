@@ -63,20 +63,30 @@ end
 op
 let vth_mv = (v(xch.vth) - v(xch.vref_sh))*1000
 set vth_mv = "$&vth_mv"
+let v_bg = v(xch.xbias.vbg)
+echo "v_bg = $&v_bg"
+set bandgap_ok = 0
+if (v_bg ge 1.1) & (v_bg le 1.3)
+  set bandgap_ok = 1
+end
 noise v(xch.sh_out, xch.vth) Iref dec 20 100 1g
 let margin = $fired_peak/onoise_total
 let threshold = $high
 let vth_mv = $vth_mv
 
-if $overflow > 0
-  echo "threshold: no hit at 1 fC; no threshold printed"
+if $bandgap_ok < 1
+  echo "threshold: V_BG outside 1.1 to 1.3 V; no threshold printed"
 else
-  if $stray > 0
-    echo "threshold: HIT fired before the event; no threshold printed"
+  if $overflow > 0
+    echo "threshold: no hit at 1 fC; no threshold printed"
   else
-    echo "threshold_fc = $&threshold"
-    echo "vth_mv = $&vth_mv"
-    echo "threshold_over_enc = $&margin"
+    if $stray > 0
+      echo "threshold: HIT fired before the event; no threshold printed"
+    else
+      echo "threshold_fc = $&threshold"
+      echo "vth_mv = $&vth_mv"
+      echo "threshold_over_enc = $&margin"
+    end
   end
 end
 .endc
