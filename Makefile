@@ -5,7 +5,7 @@ BENCH ?= chain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: chain sim unit signoff test pending clean
+.PHONY: chain sim unit signoff test pending crossings clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain:
@@ -25,6 +25,12 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+
+# each block's shortest bench at the crossings outside the sign-off corners, and slow supply
+# ramps; outside CI, recorded in doc/crossings.rst
+CROSSINGS = bandgap_loop csa_loop shaper_loop pair selftest_run threshold noise startup_ramp
+crossings:
+	signoff sim crossings/crossings.toml $(CROSSINGS) --out build/signoff/crossings
 
 # CI: measurement tests, then the whole sign-off run; the verdict is its last line
 test: unit pending signoff

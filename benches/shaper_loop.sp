@@ -18,12 +18,15 @@ Xdet IN AVDD detector q=0 count=0
 Xcsa AVDD 0 IN IN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
 Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
 
-* shaper opened at the inverting input
-* The network node is driven by Vbreak and Ibreak for the two injections of Tian's method.
-Xamp AVDD 0 VREF_SH INN_AMP SH_OUT IB_SH shaper_amp
-Xnet 0 SF_OUT INN_NET SH_OUT shaper_network
-Vbreak INN_NET INN_AMP dc 0 ac 1
-Ibreak 0 INN_NET dc 0 ac 0
+* shaper opened at the amplifier's output
+* Every loop around the amplifier passes here: R2 and C2 back to its inverting input, and the
+* comparator's input capacitance onto VREF_SH, its non-inverting input, whose source is an rppd
+* string. A break at the inverting input leaves the second loop closed, with a gain far above one
+* below 100 kHz, and measures no plain return ratio. Vbreak and Ibreak give Tian's two injections.
+Xamp AVDD 0 VREF_SH INN SH_AMP IB_SH shaper_amp
+Xnet 0 SF_OUT INN SH_OUT shaper_network
+Vbreak SH_AMP SH_OUT dc 0 ac 1
+Ibreak 0 SH_AMP dc 0 ac 0
 
 * comparator load
 Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
@@ -55,9 +58,9 @@ if abs(baseline_mv) > 20
   echo "shaper_loop error: SH_OUT sits $&baseline_mv mV from VREF_SH"
   let ok = 0
 end
-let v1 = ac1.v(inn_net)
+let v1 = ac1.v(sh_amp)
 let i1 = ac1.i(vbreak)
-let v2 = ac2.v(inn_net)
+let v2 = ac2.v(sh_amp)
 let i2 = ac2.i(vbreak)
 let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
 let loop_mag = mag(loop)
