@@ -101,3 +101,79 @@ listed in ``signoff/pending``.
      - Binding rows on ``selftest_run`` at every corner: one hit on each rising edge, none
        after each falling edge, and the injected charge within 25 % of 0.5 fC and 2 fC.
      - ``selftest_run`` rows ``selftest_*``.
+
+Second review
+-------------
+
+The first transistor cut missed the threshold window, so the plan changed: VTH - VREF_SH and the
+self-test taps now come from a small bandgap over a ratio of rppd, VREF_SH is held quiet, the csa's
+noise came down, the drawn csa brings INN and IN out apart, and the loop benches use the real bias.
+That change was read again by a reviewer who had no part in it, against the specification, by
+reading the plan and the first cut's netlists and waveforms. These rows carry on the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A nominal threshold of 0.24 fC fails the upper row at slow_cold. With the rppd factor
+       divided out, the first cut's thresholds still move by 0.90 (fast_hot) to 1.11
+       (slow_cold) of tt, because a threshold-sized event decays with Cf UT / I_fb and meets a
+       shaping time that moves too: 0.24 x 1.109 + 3 x 0.012 = 0.302 fC.
+     - serious
+     - The nominal threshold sits near 0.225 fC at tt, with the corner factors taken from
+       threshold runs. The sigma budget is 0.012 fC, and the bandgap's offset and corner shift
+       are each held under 1 % of VTH - VREF_SH.
+     - ``threshold`` with 30 mismatch samples at every corner: rows ``threshold_window_high``
+       and ``threshold_window_low``.
+   * - 13
+     - An ENC of 150 e cannot come from pair current within the supply limit: the pair and the
+       folding sinks give 169 e of the 189 e at tt, and 150 e would need a csa of about 170 uA.
+     - serious
+     - ENC budget of about 170 e at tt and 195 e at fast_hot, with 150 e as the stretch. The
+       rest comes from source degeneration of the folding sinks, 1/f noise and the shaping time.
+     - ``noise`` (rows ``enc`` and ``enc_stretch``), ``threshold_window_low``,
+       ``supply_current``.
+   * - 14
+     - A low-impedance VREF_SH neither bounds VTH - VREF_SH nor cancels at the comparator.
+       Charge that the comparator puts on VTH returns through R_TH and C_TH, and a step on
+       VREF_SH reaches the comparator through the shaper with a gain near 2.9. The first cut
+       moved VREF_SH by 20 mV and VTH - VREF_SH from 31 to 54 mV during a fast_hot event.
+     - serious
+     - C_TH of at least 4.5 pF across R_TH, and VREF_SH held quiet by tens of pF.
+     - ``pair`` at every corner: a 2 fC event and a 0.5 fC event 3 us later, each counted once
+       (row ``pair_counted``), with the excursions of VREF_SH and VTH - VREF_SH printed.
+       ``noise`` holds the real references.
+   * - 15
+     - The POR is timed by the supply ramp and does not fire for ramps slower than about 35 us,
+       so the Cf reset, the VCOM filter bypass and the comparator hold are missing there.
+     - serious by case
+     - The slow ramps are run again with the bandgap in place. A level-based POR follows if a
+       stray pulse appears.
+     - ``make crossings``: rows ``startup_ramp`` at 100 us and 1 ms at every corner, recorded
+       in ``doc/crossings.rst``.
+   * - 16
+     - The bandgap meets the kit's HBT trap and has a zero-current state. npn13G2 carries a
+       self-heating node that stalls at zero current or cold, and the zero-current state is a
+       DC solution of every deck that starts from an operating point. A dead bandgap gives
+       VTH = VREF_SH and no test step, and the noise bench would still report an ENC.
+     - serious
+     - pnpMPA devices with no thermal node, a start-up leg that injects current whenever the
+       core is off, and a stability row for the bandgap loop. Every deck reads V_BG and prints
+       no figure outside 1.1 to 1.3 V.
+     - ``startup`` at every corner, V_BG in every deck, ``bandgap_loop`` (row
+       ``bandgap_loop``, phase margin at every corner).
+   * - 17
+     - ``csa_loop`` and ``shaper_loop`` took VCOM, VREF_SH, VTH and the bias currents from ideal
+       sources, which hides the bias block's own corner moves, and the extracted csa gave no
+       point at which to open its loop.
+     - serious
+     - Both benches take the real bias block. The csa brings the OTA's inverting input (INN)
+       and the feedback node (IN) out as separate ports, which ``channel`` joins.
+     - ``csa_phase_margin`` on the extracted csa (``signoff/csa.toml``) and in the channel;
+       ``shaper_phase_margin``.
