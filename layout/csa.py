@@ -45,7 +45,7 @@ CAPACITOR = {
 # The 25:1 mirror is drawn in units of half width, so that MN2's two units sit exactly at
 # the centre of the 13 x 4 array of MN1's 50 units.
 MIRROR_ROWS, MIRROR_COLUMNS = 13, 4
-UNIT_LENGTH = 30
+UNIT_LENGTH = 40
 OUTPUT = "build/layout/csa.gds"
 
 layout = db.Layout()
@@ -344,20 +344,38 @@ def resistor_wires(channel, heads, y, length_top):
 
 # MIM capacitors
 
-def capacitor(name, x, y, top_channel, bottom_channel, top_rise, bottom_y):
-    """One unit of a MIM capacitor with its MIM corner at x, y. The top plate leaves through a
-    TopMetal1 tab onto a Metal5 island top_rise over the unit; both plates reach their trunks
-    by Metal4, the bottom plate at bottom_y."""
+GRID_X, GRID_Y = [2.0, 46.0, 100.0], [2.0, 45.0, 88.0]
+
+
+def capacitor(name, column, row, bottom_channel, top_channel=None, rise=1.6):
+    """One unit of a MIM capacitor on the grid. Its bottom plate reaches its trunk by Metal4;
+    with a top_channel, its top plate leaves through a TopMetal1 tab at its top left corner onto
+    a Metal5 island rise over the unit, and from there by Metal4 too."""
     side, _, top_net, bottom_net = CAPACITOR[name]
+    x, y = GRID_X[column], GRID_Y[row]
     place("cmim", {"w": um(side), "l": um(side)}, x, y)
-    island_x, island_y = x + side - 1.5, y + side + top_rise
-    box("tm1", island_x - 1.0, y + side - 1.5, island_x + 1.0, island_y + 0.75)
-    box("topvia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    box("m5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
-    via(island_x, island_y, "m4", "m5")
-    top_channel.link(top_net, island_x, island_y)
+    bottom_y = y + 3.0 + 0.6 * column
     via(x + 1.0, bottom_y, "m4", "m5")
     bottom_channel.link(bottom_net, x + 1.0, bottom_y)
+    if top_channel:
+        island_x, island_y = x + 1.5, y + side + rise
+        box("tm1", island_x - 1.0, y + side - 1.5, island_x + 1.0, island_y + 0.75)
+        box("topvia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+        box("m5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
+        via(island_x, island_y, "m4", "m5")
+        top_channel.link(top_net, island_x, island_y)
+
+
+def bridge(name, first, second):
+    """TopMetal1 strap between the top plates of two neighbouring units of one capacitor."""
+    side = CAPACITOR[name][0]
+    (c0, r0), (c1, r1) = sorted([first, second])
+    if r0 == r1:
+        y = GRID_Y[r0] + side / 2
+        box("tm1", GRID_X[c0] + side - 1.0, y - 1.0, GRID_X[c1] + 1.0, y + 1.0)
+    else:
+        x = GRID_X[c0] + side / 2
+        box("tm1", x - 1.0, GRID_Y[r0] + side - 1.0, x + 1.0, GRID_Y[r1] + 1.0)
 
 
 # Build
@@ -391,12 +409,9 @@ def build():
     channel_a = Channel(0, ["fold_a", "fold_b", "tail", "INN", "VSS", "vcom_filtered", "VCOM", "POR",
                             "VFB", "IFB_CSA"])
     xa = channel_a.width + 1.0
-    heads, _, bank_top = resistors(xa + 1.0, 3.0, ["XRCOM"])
-    _, y = resistor_wires(channel_a, heads, 3.0, bank_top)
-
     mirror = mirror_rows()
     width_a = Row(channel_a, xa, 0, mirror[0]).right - xa
-    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, y + 2.0) + 0.6
+    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, 3.0) + 0.6
     half = len(mirror) // 2
     lower = stack(channel_a, xa, y, mirror[:half])
     y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, lower[-1].top + 0.4) + 0.6
@@ -431,7 +446,8 @@ def build():
 
     # Cf over the switch: bottom plate on CSA_OUT, top plate reached from IN
     cf_side = CAPACITOR["XCF"][0]
-    cf_y = rst_in[1] + 3.0
+    cf_y = GRID_Y[1] + CAPACITOR["XCCOM"][0] + 1.9
+    assert cf_y > rst_in[1] + 2.0
     plate_y = cf_y + 1.0
     vertical_m3(in_x, in_y, plate_y)
     vertical_m3(out_x, out_y, plate_y)
@@ -465,11 +481,11 @@ def build():
 
     # column B: bias resistors, folding sinks, NMOS and PMOS cascodes, PMOS sources
     xb0 = xa + width_a + 3.0
-    channel_b = Channel(xb0, ["CSA_OUT", "mirror", "fold_a", "fold_b", "tail", "VSS", "AVDD", "IB_CSA",
-                              "bias_p", "top_a", "top_b", "cascn", "cascp", "degen_n", "degen_p",
-                              "degen_replica"])
+    channel_b = Channel(xb0, ["vcom_filtered", "VCOM", "IB_CSA", "bias_p", "VSS", "AVDD", "degen_n", "degen_p",
+                              "degen_replica", "cascn", "cascp", "top_a", "top_b", "tail", "fold_b", "fold_a",
+                              "mirror", "CSA_OUT"])
     xb = xb0 + channel_b.width + 1.0
-    heads, _, bank_top = resistors(xb + 1.0, 3.0, ["XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
+    heads, _, bank_top = resistors(xb + 1.0, 3.0, ["XRCOM", "XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
     _, y = resistor_wires(channel_b, heads, 3.0, bank_top)
 
     sink_nets = {"A": ("mirror", "fold_a"), "B": ("mirror", "fold_b")}
@@ -510,6 +526,8 @@ def build():
 
     # joins between the channels
     join([channel_a, channel_b], "VSS", 1.0)
+    join([channel_a, channel_b], "VCOM", 0.5)
+    join([channel_a, channel_b], "vcom_filtered", 0.0)
     join([channel_a, channel_b], "tail", top_a - 3.0)
     join([channel_a, channel_b], "fold_a", top_a - 3.5)
     join([channel_a, channel_b], "fold_b", top_a - 4.0)
@@ -517,17 +535,18 @@ def build():
     via(out_x, csa_out_y, "m3", "m4")
     channel_b.link("CSA_OUT", out_x, csa_out_y)
 
-    # MIM capacitors over the devices, on a 3 x 3 grid whose top left place is left to Cf
-    print(f"Cf plate: {out_x - cf_side / 2 - 0.6:.2f} to {out_x + cf_side / 2 + 0.6:.2f}, "
-          f"{cf_y - 0.6:.2f} to {cf_y + cf_side + 0.6:.2f}")
-    grid_x, grid_y = [2.0, 46.0, 100.0], [2.0, 45.0, 88.0]
-    places = [("XCCOM", 0, 0, channel_a, channel_a), ("XCCOM", 0, 1, channel_a, channel_a),
-              ("XCCOM", 1, 0, channel_a, channel_a), ("XCCOM", 1, 1, channel_a, channel_a),
-              ("XCFB", 1, 2, channel_a, channel_a), ("XCGATE", 2, 0, channel_b, channel_b),
-              ("XCCASN", 2, 1, channel_b, channel_b), ("XCCASP", 2, 2, channel_b, channel_b)]
-    for number, (name, column, row, top_channel, bottom_channel) in enumerate(places):
-        capacitor(name, grid_x[column], grid_y[row], top_channel, bottom_channel,
-                  1.6 + 1.0 * column, grid_y[row] + 3.0 + 0.6 * column)
+    # MIM capacitors over the devices on a 3 x 3 grid. The VCOM filter capacitor's units share
+    # one top plate connection, far from Cf, and the place over the input pair is left empty.
+    capacitor("XCCOM", 0, 0, channel_a, channel_a)
+    capacitor("XCCOM", 1, 0, channel_a)
+    capacitor("XCCOM", 2, 0, channel_b)
+    capacitor("XCCOM", 1, 1, channel_a)
+    for first, second in (((0, 0), (1, 0)), ((1, 0), (2, 0)), ((1, 0), (1, 1))):
+        bridge("XCCOM", first, second)
+    capacitor("XCFB", 0, 1, channel_a, channel_a)
+    capacitor("XCGATE", 2, 1, channel_b, channel_b)
+    capacitor("XCCASN", 1, 2, channel_b, channel_b)
+    capacitor("XCCASP", 2, 2, channel_b, channel_b, rise=2.6)
 
     # ports
     channel_a.port("INN", pair[0].bar_y("INN"))
