@@ -57,7 +57,7 @@ LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
     "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
-    "m3pin": (30, 2), "m3text": (30, 25),
+    "m3pin": (30, 2),
 }
 index = {name: layout.layer(*number) for name, number in LAYER.items()}
 
@@ -75,13 +75,11 @@ def place(pcell, params, x, y):
     if cell is None:
         raise RuntimeError(f"PCell {pcell} not found")
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell.dbbox()
 
 
 def label(net, x, y):
     box("m3pin", x - 0.14, y - 0.3, x + 0.14, y + 0.3)
     top.shapes(index["m3pin"]).insert(db.DText(net, db.DTrans(x, y)))
-    top.shapes(index["m3text"]).insert(db.DText(net, db.DTrans(x, y)))
 
 
 # Vias and wires
@@ -141,10 +139,8 @@ class Channel:
         label(net, self.trunk_x(net), y)
 
     def link(self, net, x_far, y):
-        """Metal4 wire at y from the trunk of net to x_far; returns x_far."""
-        x = self.tap(net, y, "m4")
-        wire_m4(x, x_far, y)
-        return x_far
+        """Metal4 wire at y from the trunk of net to x_far."""
+        wire_m4(self.tap(net, y, "m4"), x_far, y)
 
     def draw(self):
         for net, taps in self.taps.items():
@@ -244,11 +240,11 @@ class Row:
         return self
 
 
-def stack(channel, x, y, rows, local=(), gap=0.4):
+def stack(channel, x, y, rows, gap=0.4):
     """Rows of segments stacked upward from y; returns the drawn rows."""
     drawn = []
     for segments in rows:
-        row = Row(channel, x, y, segments, local).draw()
+        row = Row(channel, x, y, segments).draw()
         drawn.append(row)
         y = row.top + gap
     return drawn
@@ -302,7 +298,7 @@ def paired_segment(kind, size, common, dummy, sequence, nets):
 # Resistors: straight units in series, alternately joined at the top and at the bottom
 
 def resistors(x, y, names, gap=2.0):
-    """Resistor units from x, bodies from y upward; returns the free ends, the right end and the top."""
+    """Resistor units from x, bodies from y upward; returns the free ends and the top."""
     top_y = y
     heads = []
     for name in names:
@@ -322,11 +318,12 @@ def resistors(x, y, names, gap=2.0):
         heads.append((end, xs[-1] + width / 2, y + length if units % 2 else y))
         top_y = max(top_y, y + length)
         x += gap - 0.85
-    return heads, x, top_y
+    return heads, top_y
 
 
 def resistor_wires(channel, heads, y, length_top):
-    """Joins the free resistor ends to the channel, by tracks under the bank or over it."""
+    """Joins the free resistor ends to the channel by tracks under the bank or over it; returns
+    the top of the upper tracks."""
     below = [(net, hx) for net, hx, head in heads if head == y]
     above = [(net, hx, head) for net, hx, head in heads if head != y]
     for number, (net, hx) in enumerate(below):
@@ -339,7 +336,7 @@ def resistor_wires(channel, heads, y, length_top):
         box("m1", hx - 0.15, head + 0.3, hx + 0.15, ty + 0.145)
         box("via1", hx - 0.095, ty - 0.095, hx + 0.095, ty + 0.095)
         channel.wire(net, hx + 0.15, ty)
-    return y - 1.2 - 0.5 * len(below), length_top + 1.2 + 0.5 * len(above)
+    return length_top + 1.2 + 0.5 * len(above)
 
 
 # MIM capacitors
@@ -405,7 +402,7 @@ def mirror_rows():
 def build():
     nmos, pmos = "nmosHV", "pmosHV"
 
-    # column A: VCOM filter resistor, mirror array, MP2 and MP3, reset switch, input pair
+    # column A: mirror array, MP2 and MP3, reset switch, input pair
     channel_a = Channel(0, ["fold_a", "fold_b", "tail", "INN", "VSS", "vcom_filtered", "VCOM", "POR",
                             "VFB", "IFB_CSA"])
     xa = channel_a.width + 1.0
@@ -485,8 +482,8 @@ def build():
                               "degen_replica", "cascn", "cascp", "top_a", "top_b", "tail", "fold_b", "fold_a",
                               "mirror", "CSA_OUT"])
     xb = xb0 + channel_b.width + 1.0
-    heads, _, bank_top = resistors(xb + 1.0, 3.0, ["XRCOM", "XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
-    _, y = resistor_wires(channel_b, heads, 3.0, bank_top)
+    heads, bank_top = resistors(xb + 1.0, 3.0, ["XRCOM", "XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
+    y = resistor_wires(channel_b, heads, 3.0, bank_top)
 
     sink_nets = {"A": ("mirror", "fold_a"), "B": ("mirror", "fold_b")}
     sinks = Row(channel_b, xb, 0, [paired_segment(nmos, SIZE["XMSINK"], "VSS", "VSS",
@@ -524,7 +521,7 @@ def build():
     top_b = tap(channel_b, "ntap1", "AVDD", xb, right_b, sources[-1].top + 0.9)
     box("nwell", xb - 0.8, well_bottom - 0.3, right_b + 0.8, top_b + 0.3)
 
-    # joins between the channels
+    # joins between channels
     join([channel_a, channel_b], "VSS", 1.0)
     join([channel_a, channel_b], "VCOM", 0.5)
     join([channel_a, channel_b], "vcom_filtered", 0.0)
