@@ -167,8 +167,9 @@ def segment(kind, size, gates, strips):
 class Row:
     """MOS segments side by side. A segment is (kind, finger width, length, gate nets, strip
     nets); strips are the PCell's contact columns, one more than the fingers. Each strip net
-    gets a Metal2 track under the row and each gate net a Metal1 bar over it, all run to the
-    channel on the left. Nets in local get a via to Metal3 on their strips instead."""
+    gets a Metal2 track under the row and each gate net a Metal1 bar over it, the most used
+    lowest, all run to the channel on the left. Nets in local get a via to Metal3 on their
+    strips instead."""
 
     def __init__(self, channel, x, bottom, segments, local=(), gap=1.0):
         self.channel, self.x, self.segments, self.local, self.gap = channel, x, segments, set(local), gap
@@ -180,6 +181,8 @@ class Row:
             for net in strips:
                 if net not in self.track_nets and net not in self.local:
                     self.track_nets.append(net)
+        fingers = [net for item in segments for net in item[3]]
+        self.gate_nets.sort(key=lambda net: -fingers.count(net))
         self.width_max = max(item[1] for item in segments)
         self.bottom = bottom
         self.y = bottom + 0.3 + TRACK_PITCH * len(self.track_nets)
