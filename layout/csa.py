@@ -203,6 +203,9 @@ class Row:
         for kind, width, length, gates, strips in self.segments:
             fingers = len(gates)
             assert len(strips) == fingers + 1
+
+            # The PCell draws a broken device for fingers under 0.3 um or off the 10 nm grid.
+            assert width >= 0.3 and abs(width * 100 - round(width * 100)) < 1e-6
             place(kind, {"w": um(width * fingers), "l": um(length), "ng": fingers}, x, self.y)
             pitch = length + 0.38
             for number, net in enumerate(strips):
@@ -345,6 +348,7 @@ def resistor_wires(channel, heads, y, length_top):
 # MIM capacitors
 
 GRID_X, GRID_Y = [2.0, 46.0, 100.0], [2.0, 45.0, 88.0]
+PLACED = {}
 
 
 def capacitor(name, column, row, bottom_channel, top_channel=None, rise=1.6):
@@ -352,6 +356,7 @@ def capacitor(name, column, row, bottom_channel, top_channel=None, rise=1.6):
     with a top_channel, its top plate leaves through a TopMetal1 tab at its top left corner onto
     a Metal5 island rise over the unit, and from there by Metal4 too."""
     side, _, top_net, bottom_net = CAPACITOR[name]
+    PLACED[name] = PLACED.get(name, 0) + 1
     x, y = GRID_X[column], GRID_Y[row]
     place("cmim", {"w": um(side), "l": um(side)}, x, y)
     bottom_y = y + 3.0 + 0.6 * column
@@ -547,6 +552,7 @@ def build():
     capacitor("XCGATE", 2, 1, channel_b, channel_b)
     capacitor("XCCASN", 1, 2, channel_b, channel_b)
     capacitor("XCCASP", 2, 2, channel_b, channel_b, rise=2.6)
+    assert all(PLACED.get(name, 1) == units for name, (_, units, _, _) in CAPACITOR.items())
 
     # ports
     channel_a.port("INN", pair[0].bar_y("INN"))
