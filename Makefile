@@ -4,21 +4,30 @@ CONFIG ?= signoff/channel.toml
 BENCH ?= chain
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: chain sim unit signoff test pending crossings clean
+.PHONY: chain sim unit layout layout-png signoff test pending crossings clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
-chain:
+chain: layout
 	signoff sim $(CONFIG) chain --corner tt
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# drawn csa: build/layout/csa.gds from the klayout.db script, and its picture in doc/
+layout:
+	klayout -zz -r layout/csa.py
+
+layout-png: layout
+	klayout -zz -r layout/csa_png.py
+
 # every configuration in signoff/, each included limits file aside
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -29,23 +38,11 @@ pending:
 # each block's shortest bench at the crossings outside the sign-off corners, and slow supply
 # ramps; outside CI, recorded in doc/crossings.rst
 CROSSINGS = bandgap_loop csa_loop shaper_loop pair selftest_run threshold noise startup_ramp
-crossings:
+crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSINGS) --out build/signoff/crossings
 
-# CI: measurement tests, then the whole sign-off run; the verdict is its last line
+# CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
 test: unit pending signoff
 
 clean:
 	rm -rf build
-
-# drawn csa: build/layout/csa.gds from the klayout.db script, and its picture in doc/
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
-
-.PHONY: layout layout-png
-
-layout:
-	klayout -zz -r layout/csa.py
-
-layout-png: layout
-	klayout -zz -r layout/csa_png.py
