@@ -133,3 +133,27 @@ over a ratio of rppd, so that only Cf moves the threshold, and more current in t
 (about 0.85 times the series noise for 50 uA a side). Either alone falls short by the arithmetic
 above, so both are expected to be needed. The figures come from the sign-off run of this revision
 (schematic, `signoff run signoff/channel.toml`).
+
+Shaper loop bench: no plain return ratio on the real references
+---------------------------------------------------------------
+Once ``shaper_loop`` took VREF_SH from the bias block, the loop opened at the amplifier's
+inverting input gave a phase of +252 degrees at the crossing. VREF_SH comes from an rppd string of
+about 250 kOhm and picks up SH_OUT through the input capacitance of the comparator and of the
+amplifier itself (about 0.34 pF). With the main loop open, that path closes a positive loop on the
+amplifier's non-inverting input whose gain is about 40 from 20 Hz to 300 kHz, and tens of pF on
+VREF_SH do not reach below 20 kHz. The closed circuit is stable, because the main loop is far
+stronger. The bench now opens the loop at the amplifier's output, where both loops pass. With an
+ideal VREF_SH both break points give 73.5 degrees at tt, and with the real one 80.0 degrees
+(schematic, ``signoff sim signoff/channel.toml shaper_loop --corner tt``).
+
+CSA: positive loop through VCOM at slow_cold
+--------------------------------------------
+On the extracted csa the loop phase wrapped by +360 degrees near 1.8 kHz at slow_cold, so
+``csa_loop`` printed no margin. The schematic showed the same loop as gain peaking, 89.7 dB near
+1 kHz against 86 dB at DC, which an ideal VCOM removed. VCOM came from an rppd string of about
+600 kOhm. The csa's output and input reach that node through MP2 and MP3 and their shared n-well,
+and the filter carries it to the OTA's non-inverting input, so with INN open a positive loop of
+gain near one formed around 1 kHz. VCOM now comes from an NMOS source follower whose gate is the
+string plus a replica diode, which costs 2 uA and leaves the level where it was. The extracted
+csa then gave 72.6 degrees at slow_cold (first floorplan, ``signoff sim signoff/channel.toml
+csa_loop --corner slow_cold``).
