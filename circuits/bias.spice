@@ -1,6 +1,70 @@
 * bias currents and reference voltages
 .subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR
 
+* reference diode, cascode gate and PMOS master
+Xmaster AVDD VSS IREF NCAS PGATE bias_master
+
+* cascoded sinks
+XMCSA1 NCSA IREF VSS VSS sg13_hv_nmos w=25u l=2u ng=5
+XMCSA2 IB_CSA NCAS NCSA VSS sg13_hv_nmos w=25u l=1u ng=5
+XMSF1 NSF IREF VSS VSS sg13_hv_nmos w=5u l=2u
+XMSF2 IB_SF NCAS NSF VSS sg13_hv_nmos w=5u l=1u
+XMSH1 NSH IREF VSS VSS sg13_hv_nmos w=5u l=2u
+XMSH2 IB_SH NCAS NSH VSS sg13_hv_nmos w=5u l=1u
+XMCMP1 NCMP IREF VSS VSS sg13_hv_nmos w=5u l=2u
+XMCMP2 IB_CMP NCAS NCMP VSS sg13_hv_nmos w=5u l=1u
+
+* feedback leg for the csa, one unit
+XMPFB IFB_CSA PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u
+
+* VCOM string, 2 uA
+* VCOM has its own branch, because the comparator's input pair kicks VTH at every pulse and
+* VCOM, through the csa's filter and the 1 pF detector, turns each millivolt into 1 fC at IN.
+XMPCOM VCOM PGATE AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40
+XRCOM1 VCOM NCOM1 VSS rppd w=0.5u l=196u
+XRCOM2 NCOM1 NCOM2 VSS rppd w=0.5u l=196u
+XRCOM3 NCOM2 NCOM3 VSS rppd w=0.5u l=196u
+XRCOM4 NCOM3 NCOM4 VSS rppd w=0.5u l=196u
+XRCOM5 NCOM4 NCOM5 VSS rppd w=0.5u l=196u
+XRCOM6 NCOM5 VSS VSS rppd w=0.5u l=196u
+
+* bandgap and the references it sets
+* VTH - VREF_SH is V_BG R_TH / R_SET, so it follows neither the rppd sheet nor IREF, and the
+* self-test taps follow V_BG / R_SET for the same reason.
+Xbandgap AVDD VSS PGATE BG_PGATE bias_bandgap
+Xreference AVDD VSS BG_PGATE VBG VTH VREF_SH ST_GATE bias_reference
+
+* self-test tap current, V_BG / R_SET
+XMST1 NST ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u
+XMST2 IB_ST NCAS NST VSS sg13_hv_nmos w=5u l=1u
+
+* power-on reset
+* XCPOR lifts POR with the AVDD ramp and a sink of about 8 nA drains it, so POR holds the csa's
+* reset for some 25 us after a 10 us ramp at tt, and the comparator's for some 30 us more.
+XCPOR POR AVDD cap_cmim w=11.5u l=11.5u                      ; 0.2 pF
+XMPORS POR IREF VSS VSS sg13_hv_nmos w=0.5u l=25u             ; 1/125 of the reference unit
+
+* decoupling
+XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
+
+* wire load estimates
+CW1 IREF VSS 20f
+CW2 VCOM VSS 10f
+CW3 IB_CSA VSS 20f
+CW4 IB_SF VSS 20f
+CW5 IB_SH VSS 20f
+CW6 IB_CMP VSS 20f
+CW7 IB_ST VSS 20f
+CW8 IFB_CSA VSS 20f
+CW9 POR VSS 20f
+CW10 BG_PGATE VSS 20f
+CW11 ST_GATE VSS 10f
+CW12 NST VSS 5f
+.ends bias
+
+* IREF diode, cascode gate and the PMOS master
+.subckt bias_master AVDD VSS IREF NCAS PGATE
+
 * reference diode
 XMREF IREF IREF VSS VSS sg13_hv_nmos w=5u l=2u     ; NMOS unit, 0.65 V at 1 uA
 
@@ -14,72 +78,132 @@ XMSU3 NCAS PSTART AVDD AVDD sg13_hv_pmos w=4u l=4u
 XMCB1 NCAS NCAS NCASLO VSS sg13_hv_nmos w=5u l=1u
 XMCB2 NCASLO NCASLO VSS VSS sg13_hv_nmos w=5u l=2u
 
-* cascoded sinks
-XMCSA1 NCSA IREF VSS VSS sg13_hv_nmos w=25u l=2u ng=5
-XMCSA2 IB_CSA NCAS NCSA VSS sg13_hv_nmos w=25u l=1u ng=5
-XMSF1 NSF IREF VSS VSS sg13_hv_nmos w=5u l=2u
-XMSF2 IB_SF NCAS NSF VSS sg13_hv_nmos w=5u l=1u
-XMSH1 NSH IREF VSS VSS sg13_hv_nmos w=5u l=2u
-XMSH2 IB_SH NCAS NSH VSS sg13_hv_nmos w=5u l=1u
-XMCMP1 NCMP IREF VSS VSS sg13_hv_nmos w=5u l=2u
-XMCMP2 IB_CMP NCAS NCMP VSS sg13_hv_nmos w=5u l=1u
-XMST1 NST IREF VSS VSS sg13_hv_nmos w=5u l=2u
-XMST2 IB_ST NCAS NST VSS sg13_hv_nmos w=5u l=1u
-
 * PMOS master, 1 uA in twenty units
 XMPS1 NPSK IREF VSS VSS sg13_hv_nmos w=5u l=2u
 XMPS2 PGATE NCAS NPSK VSS sg13_hv_nmos w=5u l=1u
 XMPM PGATE PGATE AVDD AVDD sg13_hv_pmos w=40u l=8u ng=20   ; unit 2u/8u, moderate inversion at 50 nA
 
-* feedback leg for the csa, one unit
-XMPFB IFB_CSA PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u
-
-* reference strings, 2 uA each
-* VCOM has its own branch, because the comparator's input pair kicks VTH at every pulse and
-* VCOM, through the csa's filter and the 1 pF detector, turns each millivolt into 1 fC at IN.
-XMPCOM VCOM PGATE AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40
-XRCOM1 VCOM NCOM1 VSS rppd w=0.5u l=196u
-XRCOM2 NCOM1 NCOM2 VSS rppd w=0.5u l=196u
-XRCOM3 NCOM2 NCOM3 VSS rppd w=0.5u l=196u
-XRCOM4 NCOM3 NCOM4 VSS rppd w=0.5u l=196u
-XRCOM5 NCOM4 NCOM5 VSS rppd w=0.5u l=196u
-XRCOM6 NCOM5 VSS VSS rppd w=0.5u l=196u
-
-* RTH alone sets VTH - VREF_SH (20 kOhm for 40 mV); retune its length.
-XMPST VTH PGATE AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40
-XRTH VTH VREF_SH VSS rppd w=1u l=77.3u
-XRREF1 VREF_SH NREF1 VSS rppd w=0.5u l=245u
-XRREF2 NREF1 NREF2 VSS rppd w=0.5u l=245u
-XRREF3 NREF2 NREF3 VSS rppd w=0.5u l=245u
-XRREF4 NREF3 VSS VSS rppd w=0.5u l=245u
-
-* power-on reset
-* XCPOR lifts POR with the AVDD ramp and a sink of about 8 nA drains it, so POR holds the csa's
-* reset for some 25 us after a 10 us ramp at tt, and the comparator's for some 30 us more.
-XCPOR POR AVDD cap_cmim w=11.5u l=11.5u                      ; 0.2 pF
-XMPORS POR IREF VSS VSS sg13_hv_nmos w=0.5u l=25u             ; 1/125 of the reference unit
-
 * decoupling
-* VTH is decoupled to VREF_SH so that it follows the reference noise the shaper output carries.
-XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 XCPG PGATE AVDD cap_cmim w=36u l=36u                         ; 2 pF, holds the PMOS gates against kicks
-XCREF VREF_SH VSS cap_cmim w=36u l=36u
-XCTH VTH VREF_SH cap_cmim w=26u l=26u
 
 * wire load estimates
-CW1 IREF VSS 20f
-CW2 NCAS VSS 10f
-CW3 NCASLO VSS 5f
-CW4 PSTART VSS 10f
-CW5 PGATE VSS 20f
-CW6 VCOM VSS 10f
-CW7 VREF_SH VSS 10f
-CW8 VTH VSS 10f
-CW9 IB_CSA VSS 20f
-CW10 IB_SF VSS 20f
-CW11 IB_SH VSS 20f
-CW12 IB_CMP VSS 20f
-CW13 IB_ST VSS 20f
-CW14 IFB_CSA VSS 20f
-CW15 POR VSS 20f
-.ends bias
+CW1 NCAS VSS 10f
+CW2 NCASLO VSS 5f
+CW3 PSTART VSS 10f
+CW4 PGATE VSS 20f
+CW5 NPSK VSS 5f
+.ends bias_master
+
+* Banba core: each branch carries V_BG / R_SET with V_BG = Vbe + (R_SET/R1) dVbe
+.subckt bias_bandgap AVDD VSS PBIAS PGATE
+Xamp AVDD VSS PBIAS VA VB CTRL bias_bandgap_amp
+Xcore AVDD VSS CTRL PGATE VA VB bias_bandgap_core
+.ends bias_bandgap
+
+* error amplifier, driving the gate of the core's NMOS
+* An input offset reaches V_BG times R_SET/R1 (about 6), so the pair and the loads are large.
+.subckt bias_bandgap_amp AVDD VSS PBIAS INP INN OUT
+XMTAIL TAIL PBIAS AVDD AVDD sg13_hv_pmos w=40u l=8u ng=20     ; 1 uA from the PMOS master
+XM1 MIRROR INP TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4
+XM2 OUT INN TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4
+XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=4u l=40u
+XM4 OUT MIRROR VSS VSS sg13_hv_nmos w=4u l=40u
+
+* wire load estimates
+CW1 TAIL VSS 5f
+CW2 MIRROR VSS 5f
+CW3 OUT VSS 5f
+.ends bias_bandgap_amp
+
+.subckt bias_bandgap_core AVDD VSS CTRL PGATE VA VB
+
+* gate driver
+* CM splits the poles at CTRL and PGATE; a plain capacitor on CTRL would need some 12 pF.
+XMN PGATE CTRL VSS VSS sg13_hv_nmos w=24u l=40u ng=6
+XMDIODE PGATE PGATE AVDD AVDD sg13_hv_pmos w=2u l=20u        ; 2 uA
+XCM PGATE CTRL cap_cmim w=55u l=55u                          ; 4.5 pF
+
+* branch sources
+* Unit 3u/60u, strong inversion, matched with the VBG and VTH copies in bias_reference.
+XMA VA PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
+XMB VB PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
+
+* pnp units, 1 : 24
+XQA VSS VSS VA pnpMPA a=2p p=6u
+XQB1 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB2 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB3 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB4 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB5 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB6 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB7 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB8 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB9 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB10 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB11 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB12 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB13 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB14 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB15 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB16 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB17 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB18 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB19 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB20 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB21 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB22 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB23 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+XQB24 VSS VSS EMITTER24 pnpMPA a=2p p=6u
+
+* resistors
+XR1 VB EMITTER24 VSS rppd w=0.5u l=400u                      ; 205 kOhm, flattens V_BG from 0 to 70 C
+XRSETA VA VSS VSS rppd w=0.5u l=2335u                        ; R_SET, 1.2 MOhm
+XRSETB VB VSS VSS rppd w=0.5u l=2335u
+
+* start-up
+* With the core off, VA is low and START follows AVDD, so MSTART lifts CTRL. Once the pnp
+* conducts, VA pulls START to VSS and MSTART is cut off. The pull-up takes about 0.15 uA.
+XMPULL START VA AVDD AVDD sg13_hv_pmos w=0.5u l=200u
+XMSENSE START VA VSS VSS sg13_hv_nmos w=4u l=1u
+XMSTART AVDD START CTRL VSS sg13_hv_nmos w=0.5u l=2u
+
+* wire load estimates
+CW1 CTRL VSS 10f
+CW2 PGATE VSS 10f
+CW3 VA VSS 20f
+CW4 VB VSS 20f
+CW5 EMITTER24 VSS 20f
+CW6 START VSS 5f
+.ends bias_bandgap_core
+
+* copies of the bandgap current
+.subckt bias_reference AVDD VSS PGATE VBG VTH VREF_SH ST_GATE
+
+* VBG, a copy into R_SET
+XMVBG VBG PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
+XRVBG VBG VSS VSS rppd w=0.5u l=2335u
+
+* threshold and shaper reference
+* R_TH is the threshold trim: VTH - VREF_SH = V_BG l(R_TH) / l(R_SET), 48 mV at 93 um.
+XMTH VTH PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
+XRTH VTH VREF_SH VSS rppd w=0.5u l=93u
+XRREF VREF_SH VSS VSS rppd w=0.5u l=1950u                    ; 1.0 V
+
+* Comparator kicks on VTH return through R_TH and C_TH, and VREF_SH reaches the comparator
+* through the shaper's gain, so both sit on large capacitors.
+XCTH VTH VREF_SH cap_cmim w=60u l=60u                        ; 5.4 pF
+XCREF1 VREF_SH VSS cap_cmim w=63u l=63u
+XCREF2 VREF_SH VSS cap_cmim w=63u l=63u
+XCREF3 VREF_SH VSS cap_cmim w=63u l=63u
+XCREF4 VREF_SH VSS cap_cmim w=63u l=63u                      ; 24 pF in all
+
+* self-test sink gate
+XMSTC ST_GATE PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
+XMSTD ST_GATE ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u
+
+* wire load estimates
+CW1 VBG VSS 10f
+CW2 VTH VSS 10f
+CW3 VREF_SH VSS 10f
+CW4 ST_GATE VSS 5f
+.ends bias_reference

@@ -4,18 +4,19 @@
 * injection capacitor, 20 fF
 XCINJ IN INJ cap_cmim w=3.65u l=3.65u
 
-* reference mirror
+* tap current mirror
+* IB_ST is V_BG / R_SET from the bias block, about 1 uA.
 XMPD IB_ST IB_ST AVDD AVDD sg13_hv_pmos w=40u l=8u ng=20    ; unit 2u/8u
 XMPDIV TAP100 IB_ST AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40  ; 2 uA, long units keep the ratio across AVDD
 
 * divider, 12.5 kOhm units at 2 uA
-* The step is I_div R_unit, so Q = C_inj I_div R_unit moves with the rppd and cmim corners together.
-XRDIV1 TAP100 NDIV1 VSS rppd w=1u l=47.5u
-XRDIV2 NDIV1 NDIV2 VSS rppd w=1u l=47.5u
-XRDIV3 NDIV2 TAP25 VSS rppd w=1u l=47.5u
-XRDIV4 TAP25 V0 VSS rppd w=1u l=47.5u
-XRDIV5 V0 NDIV5 VSS rppd w=1u l=47.5u
-XRDIV6 NDIV5 VSS VSS rppd w=1u l=47.5u
+* The step is 2 V_BG R_unit / R_SET, a ratio of rppd, so the injected charge follows cmim alone.
+XRDIV1 TAP100 NDIV1 VSS rppd w=1u l=47.7u
+XRDIV2 NDIV1 NDIV2 VSS rppd w=1u l=47.7u
+XRDIV3 NDIV2 TAP25 VSS rppd w=1u l=47.7u
+XRDIV4 TAP25 V0 VSS rppd w=1u l=47.7u
+XRDIV5 V0 NDIV5 VSS rppd w=1u l=47.7u
+XRDIV6 NDIV5 VSS VSS rppd w=1u l=47.7u
 
 * slow return to V0
 * MNSLOW is a replica of MNREP, so it looks like UT / I_slow near V0 and slews at I_slow / C_hold
