@@ -1,8 +1,8 @@
 * bias currents and reference voltages
 .subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR
 
-* reference diode, cascode gate and PMOS master
-Xmaster AVDD VSS IREF NCAS PGATE bias_master
+* The startup testbench's operating point, at AVDD = 0 with DVDD up, converges only through gmin
+* stepping since the bandgap was added, and it fails at slow_hot with some orders of the lines below.
 
 * cascoded sinks
 XMCSA1 NCSA IREF VSS VSS sg13_hv_nmos w=25u l=2u ng=5
@@ -13,6 +13,13 @@ XMSH1 NSH IREF VSS VSS sg13_hv_nmos w=5u l=2u
 XMSH2 IB_SH NCAS NSH VSS sg13_hv_nmos w=5u l=1u
 XMCMP1 NCMP IREF VSS VSS sg13_hv_nmos w=5u l=2u
 XMCMP2 IB_CMP NCAS NCMP VSS sg13_hv_nmos w=5u l=1u
+
+* self-test tap current, V_BG / R_SET
+XMST1 NST ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u
+XMST2 IB_ST NCAS NST VSS sg13_hv_nmos w=5u l=1u
+
+* reference diode, cascode gate and PMOS master
+Xmaster AVDD VSS IREF NCAS PGATE bias_master
 
 * feedback leg for the csa, one unit
 XMPFB IFB_CSA PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u
@@ -33,10 +40,6 @@ XRCOM6 NCOM5 VSS VSS rppd w=0.5u l=196u
 * self-test taps follow V_BG / R_SET for the same reason.
 Xbandgap AVDD VSS PGATE BG_PGATE bias_bandgap
 Xreference AVDD VSS BG_PGATE VBG VTH VREF_SH ST_GATE bias_reference
-
-* self-test tap current, V_BG / R_SET
-XMST1 NST ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u
-XMST2 IB_ST NCAS NST VSS sg13_hv_nmos w=5u l=1u
 
 * power-on reset
 * XCPOR lifts POR with the AVDD ramp and a sink of about 8 nA drains it, so POR holds the csa's
