@@ -5,10 +5,13 @@ XMB IB_CMP IB_CMP AVDD AVDD sg13_hv_pmos w=4u l=2u          ; 1 uA reference
 XM5 TAIL IB_CMP AVDD AVDD sg13_hv_pmos w=32u l=2u ng=8      ; 8 uA tail
 
 * input pair
-XM1 N1 SH_OUT TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4      ; 100 um2, 0.45 mV sigma each
-XM2 A VTH TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4
-XM3 N1 N1 VSS VSS sg13_hv_nmos w=6u l=8u                   ; long load, low gm against the pair
-XM4 A N1 VSS VSS sg13_hv_nmos w=6u l=8u
+* The offset sets the count threshold directly, so the pair is large and the loads are long.
+* The pair's well sits on AVDD rather than on TAIL: TAIL follows SH_OUT up to the trip point,
+* and with the well on TAIL the gate-to-well capacitance carried that step onto VTH and VREF_SH.
+XM1 N1 SH_OUT TAIL AVDD sg13_hv_pmos w=80u l=2.5u ng=8      ; 200 um2
+XM2 A VTH TAIL AVDD sg13_hv_pmos w=80u l=2.5u ng=8
+XM3 N1 N1 VSS VSS sg13_hv_nmos w=4u l=16u
+XM4 A N1 VSS VSS sg13_hv_nmos w=4u l=16u
 
 * clamp
 * Without it A climbs to the tail once SH_OUT passes VTH, XM2 falls into triode, and its channel
@@ -41,8 +44,10 @@ XMPR S8 PORB VSS VSS sg13_hv_nmos w=8u l=0.5u
 
 * pull-ups on X1
 XM7 X1 IB_CMP AVDD AVDD sg13_hv_pmos w=12u l=2u ng=3        ; 3 uA
-* Keeps X1 high, so HIT low, when the bias current is missing; off while HIT is high.
-XMK X1 X2 AVDD AVDD sg13_hv_pmos w=0.5u l=40u
+* Keeps X1 high, so HIT low, when the bias current is missing. Its gate is tied off rather
+* than taken from X2, because a second latch loop here made the operating point of the whole
+* channel fail to converge.
+XMK X1 VSS AVDD AVDD sg13_hv_pmos w=0.5u l=40u
 * Holds X1 at AVDD while the supply detector is off; from a cold start the keeper alone loses
 * to the AVDD inverter, whose output rises with the supply. EN only reaches AVDD less two
 * diodes, so two inverters take it to the rails first.

@@ -34,11 +34,11 @@ XMB IB IB AVDD AVDD sg13_hv_pmos w=4u l=2u            ; 1 uA reference
 XM5 TAIL IB AVDD AVDD sg13_hv_pmos w=20u l=2u ng=5     ; 5 uA tail
 
 * input pair
-* 100 um2 per side keeps the offset near 0.6 mV, which moves the SH_OUT baseline against VTH
-XM1 N1 INN TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4
-XM2 A INP TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4
-XM3 N1 N1 VSS VSS sg13_hv_nmos w=6u l=8u                   ; long load, low gm against the pair
-XM4 A N1 VSS VSS sg13_hv_nmos w=6u l=8u
+* The offset moves the SH_OUT baseline against VTH, so the pair is large and the loads are long.
+XM1 N1 INN TAIL TAIL sg13_hv_pmos w=120u l=2.5u ng=12       ; 300 um2
+XM2 A INP TAIL TAIL sg13_hv_pmos w=120u l=2.5u ng=12
+XM3 N1 N1 VSS VSS sg13_hv_nmos w=4u l=16u
+XM4 A N1 VSS VSS sg13_hv_nmos w=4u l=16u
 
 * output stage
 XM6 OUT A VSS VSS sg13_hv_nmos w=16u l=1u ng=2
@@ -46,7 +46,7 @@ XM7 OUT IB AVDD AVDD sg13_hv_pmos w=36u l=2u ng=9      ; 9 uA
 
 * compensation
 XCc Z OUT cap_cmim w=10u l=10u                         ; 0.15 pF
-XRz A Z VSS rppd w=0.5u l=80u                         ; 40 kOhm, zero near the output pole
+XRz A Z VSS rppd w=0.5u l=180u                        ; 94 kOhm, zero near the output pole
 
 * wire load estimates
 Cw1 TAIL VSS 5f
