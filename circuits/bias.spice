@@ -24,16 +24,25 @@ Xmaster AVDD VSS IREF NCAS PGATE bias_master
 * feedback leg for the csa, one unit
 XMPFB IFB_CSA PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u
 
-* VCOM string, 2 uA
+* VCOM, 2 uA string and a 2 uA follower
 * VCOM has its own branch, because the comparator's input pair kicks VTH at every pulse and
 * VCOM, through the csa's filter and the 1 pF detector, turns each millivolt into 1 fC at IN.
-XMPCOM VCOM PGATE AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40
-XRCOM1 VCOM NCOM1 VSS rppd w=0.5u l=196u
+* The string alone left VCOM at 600 kOhm, and the csa's output reached the OTA's + input through
+* it and the filter, a positive loop near 1 kHz. The follower sits on the string plus a replica
+* of its own Vgs at the same current and bias, so VCOM keeps the string's level at some 20 kOhm.
+XMPCOM VCOM_GATE PGATE AVDD AVDD sg13_hv_pmos w=80u l=8u ng=40
+XMCOMR VCOM_GATE VCOM_GATE NCOM0 VSS sg13_hv_nmos w=4u l=4u
+XRCOM1 NCOM0 NCOM1 VSS rppd w=0.5u l=196u
 XRCOM2 NCOM1 NCOM2 VSS rppd w=0.5u l=196u
 XRCOM3 NCOM2 NCOM3 VSS rppd w=0.5u l=196u
 XRCOM4 NCOM3 NCOM4 VSS rppd w=0.5u l=196u
 XRCOM5 NCOM4 NCOM5 VSS rppd w=0.5u l=196u
 XRCOM6 NCOM5 VSS VSS rppd w=0.5u l=196u
+XMCOMF AVDD VCOM_GATE VCOM VSS sg13_hv_nmos w=4u l=4u
+XMCOMS1 NCOMS1 IREF VSS VSS sg13_hv_nmos w=5u l=2u             ; two sink units, 2 uA
+XMCOMS2 VCOM NCAS NCOMS1 VSS sg13_hv_nmos w=5u l=1u
+XMCOMS3 NCOMS3 IREF VSS VSS sg13_hv_nmos w=5u l=2u
+XMCOMS4 VCOM NCAS NCOMS3 VSS sg13_hv_nmos w=5u l=1u
 
 * bandgap and the references it sets
 * VTH - VREF_SH is V_BG R_TH / R_SET, so it follows neither the rppd sheet nor IREF, and the
@@ -53,6 +62,7 @@ XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 * wire load estimates
 CW1 IREF VSS 20f
 CW2 VCOM VSS 10f
+CW13 VCOM_GATE VSS 5f
 CW3 IB_CSA VSS 20f
 CW4 IB_SF VSS 20f
 CW5 IB_SH VSS 20f

@@ -15,44 +15,55 @@ XMFAST VCOM POR vcom_filtered VSS sg13_hv_nmos w=1u l=2u
 * reference, gate filter and tail
 * The mirror gates sit behind an RC at 80 kHz, so the reference diode's noise and that of
 * the bias block stay out of the output branches.
-XMREF IB IB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=4            ; 5 uA from IB_CSA, 1.25 uA a finger
+* Every PMOS source is a 2.5u/4u unit at 2.5 uA, biased near 0.5 V of overdrive so that the
+* output branch sources add little current noise.
+XMREF IB IB AVDD AVDD sg13_hv_pmos w=5u l=4u ng=2             ; 5 uA from IB_CSA
 XRGATE IB bias_p VSS rhigh w=0.5u l=340u                       ; 1 MOhm
 XCGATE bias_p AVDD cap_cmim w=36u l=36u                        ; 2 pF
-XMTAIL tail bias_p AVDD AVDD sg13_hv_pmos w=140u l=2u ng=56    ; 70 uA
+XMTAIL tail bias_p AVDD AVDD sg13_hv_pmos w=80u l=4u ng=32     ; 80 uA
 
 * input pair
-XMIN1 fold_a INN tail tail sg13_hv_pmos w=200u l=0.6u ng=20   ; gm 0.57 mS at 35 uA, 120 um2 for 1/f
-XMIN2 fold_b vcom_filtered tail tail sg13_hv_pmos w=200u l=0.6u ng=20
+* Short and wide, near weak inversion: the gate capacitance adds to the detector's 1 pF, and
+* more gm per uA lowers both the series noise and the sinks' share referred to the input.
+XMIN1 fold_a INN tail tail sg13_hv_pmos w=240u l=0.4u ng=12   ; gm 0.73 mS at 40 uA
+XMIN2 fold_b vcom_filtered tail tail sg13_hv_pmos w=240u l=0.4u ng=12
 
 * folding sinks and NMOS cascodes
-XMSINKA fold_a mirror VSS VSS sg13_hv_nmos w=40u l=4u ng=4     ; 45 uA, low gm for noise
-XMSINKB fold_b mirror VSS VSS sg13_hv_nmos w=40u l=4u ng=4
-XMCASNA OUT cascn fold_a VSS sg13_hv_nmos w=8u l=1u            ; small drain on OUT for a fast rise
-XMCASNB mirror cascn fold_b VSS sg13_hv_nmos w=8u l=1u
+* The sinks carry 50 uA each over 7 kOhm of source degeneration, so their current noise
+* falls toward that of the resistor.
+XMSINKA fold_a mirror sink_a VSS sg13_hv_nmos w=60u l=2u ng=6
+XMSINKB fold_b mirror sink_b VSS sg13_hv_nmos w=60u l=2u ng=6
+XRSINKA sink_a VSS VSS rppd w=2u l=54u                         ; 0.35 V
+XRSINKB sink_b VSS VSS rppd w=2u l=54u
+XMCASNA OUT cascn fold_a VSS sg13_hv_nmos w=16u l=2u
+XMCASNB mirror cascn fold_b VSS sg13_hv_nmos w=16u l=2u
 
 * output branch sources and PMOS cascodes
-XMTOPA top_a bias_p AVDD AVDD sg13_hv_pmos w=20u l=2u ng=8         ; 10 uA
-XMTOPB top_b bias_p AVDD AVDD sg13_hv_pmos w=20u l=2u ng=8
+XMTOPA top_a bias_p AVDD AVDD sg13_hv_pmos w=10u l=4u ng=4     ; 10 uA
+XMTOPB top_b bias_p AVDD AVDD sg13_hv_pmos w=10u l=4u ng=4
 XMCASPA OUT cascp top_a AVDD sg13_hv_pmos w=10u l=0.5u
 XMCASPB mirror cascp top_b AVDD sg13_hv_pmos w=10u l=0.5u
 
 * NMOS cascode bias
-* The rppd drop sets the fold nodes near 0.46 V, leaving the output room down to about 0.65 V.
+* The rppd drop puts the fold nodes near 0.7 V, the sinks' drop plus their saturation
+* voltage with 0.1 V to spare at fast_hot, and leaves the output room down to about 0.85 V.
 * rppd rather than rhigh, because rhigh's wider corners leave the sinks in triode at fast_hot.
-XMBIASN cascn bias_p AVDD AVDD sg13_hv_pmos w=5u l=2u ng=2         ; 2.5 uA
-XMDIODEN cascn cascn degen_n VSS sg13_hv_nmos w=2u l=1u        ; density of the NMOS cascodes
-XRDEGN degen_n VSS VSS rppd w=0.5u l=360u                      ; 185 kOhm
+XMBIASN cascn bias_p AVDD AVDD sg13_hv_pmos w=2.5u l=4u        ; 2.5 uA
+XMDIODEN cascn cascn degen_n VSS sg13_hv_nmos w=4u l=2u        ; density of the NMOS cascodes
+XRDEGN1 degen_n degen_n_mid VSS rppd w=0.5u l=280u
+XRDEGN2 degen_n_mid VSS VSS rppd w=0.5u l=280u                 ; 290 kOhm in all
 XCCASN cascn VSS cap_cmim w=36u l=36u                          ; 2 pF, quiet cascode gates
 
 * PMOS cascode bias
-XRDEGP AVDD degen_p VSS rppd w=0.5u l=311u                     ; 160 kOhm, 0.4 V across the sources
+XRDEGP1 AVDD degen_p_mid VSS rppd w=0.5u l=233.5u
+XRDEGP2 degen_p_mid degen_p VSS rppd w=0.5u l=233.5u             ; 240 kOhm, 0.6 V across the sources
 XMDIODEP cascp cascp degen_p AVDD sg13_hv_pmos w=2.5u l=0.5u   ; density of the PMOS cascodes
-XMSINKP cascp cascn degen_replica VSS sg13_hv_nmos w=2u l=1u   ; replica of the NMOS bias leg
-XRDEGR degen_replica VSS VSS rppd w=0.5u l=360u
+XMSINKP cascp cascn degen_replica VSS sg13_hv_nmos w=4u l=2u   ; replica of the NMOS bias leg
+XRDEGR1 degen_replica degen_replica_mid VSS rppd w=0.5u l=280u
+XRDEGR2 degen_replica_mid VSS VSS rppd w=0.5u l=280u
 XCCASP cascp AVDD cap_cmim w=36u l=36u                         ; 2 pF
 
 .ends csa_ota
-
 
 .subckt csa_feedback VSS IN OUT VCOM IFB POR
 
@@ -101,7 +112,6 @@ XMN1_25 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 XMRST IN POR OUT VSS sg13_hv_nmos w=1u l=2u                    ; long, for low leakage hot
 
 .ends csa_feedback
-
 
 .subckt csa AVDD VSS IN INN CSA_OUT VCOM IB_CSA IFB_CSA POR
 XOTA AVDD VSS VCOM INN CSA_OUT IB_CSA POR csa_ota
