@@ -10,26 +10,28 @@ SIZE = {
     "XMN1": (2, 8, 1),          # each of the 25 units, as is XMN2
     "XMRST": (1, 2, 1),
     "XMFAST": (1, 2, 1),
-    "XMREF": (2.5, 2, 4),
-    "XMTAIL": (2.5, 2, 56),
-    "XMIN": (10, 0.6, 20),      # each of XMIN1 and XMIN2
-    "XMSINK": (10, 4, 4),       # each of XMSINKA and XMSINKB
-    "XMCASN": (8, 1, 1),
-    "XMTOP": (2.5, 2, 8),
+    "XMREF": (2.5, 4, 2),
+    "XMTAIL": (2.5, 4, 32),
+    "XMIN": (20, 0.4, 12),      # each of XMIN1 and XMIN2
+    "XMSINK": (10, 2, 6),       # each of XMSINKA and XMSINKB
+    "XMCASN": (8, 2, 2),        # w=16u in two fingers, OUT on the middle strip
+    "XMTOP": (2.5, 4, 4),
     "XMCASP": (10, 0.5, 1),
-    "XMBIASN": (2.5, 2, 2),
-    "XMDIODEN": (2, 1, 1),
+    "XMBIASN": (2.5, 4, 1),
+    "XMDIODEN": (4, 2, 1),
     "XMDIODEP": (2.5, 0.5, 1),
-    "XMSINKP": (2, 1, 1),
+    "XMSINKP": (4, 2, 1),
 }
 
 # Resistors (um): kind, width, total length, end nets
 RESISTOR = {
     "XRCOM": ("rhigh", 0.5, 1100, "VCOM", "vcom_filtered"),   # XRCOM1 and XRCOM2 in series
     "XRGATE": ("rhigh", 0.5, 340, "IB_CSA", "bias_p"),
-    "XRDEGN": ("rppd", 0.5, 360, "degen_n", "VSS"),
-    "XRDEGP": ("rppd", 0.5, 311, "AVDD", "degen_p"),
-    "XRDEGR": ("rppd", 0.5, 360, "degen_replica", "VSS"),
+    "XRDEGN": ("rppd", 0.5, 560, "degen_n", "VSS"),           # XRDEGN1 and XRDEGN2
+    "XRDEGP": ("rppd", 0.5, 467, "AVDD", "degen_p"),          # XRDEGP1 and XRDEGP2
+    "XRDEGR": ("rppd", 0.5, 560, "degen_replica", "VSS"),     # XRDEGR1 and XRDEGR2
+    "XRSINKA": ("rppd", 2, 54, "VSS", "sink_a"),
+    "XRSINKB": ("rppd", 2, 54, "VSS", "sink_b"),
 }
 
 # MIM capacitors (um): side of one unit, units in parallel, top plate, bottom plate
@@ -288,35 +290,44 @@ def pairs(counts, per_row):
     return [slots[i:i + per_row] for i in range(0, total, per_row)]
 
 
-def paired_segment(kind, size, common, dummy, sequence, nets):
+def paired_segment(kind, size, common, dummy, sequence, nets, last=None):
     """One diffusion of finger pairs sharing their outer strips (common), with a dummy finger at
-    each end. nets maps a device to its (gate, drain)."""
+    each end. nets maps a device to its (gate, drain); a single finger of device last takes the
+    place of the right dummy."""
     gates, strips = [dummy], [dummy, common]
     for name in sequence:
         gate, drain = nets[name]
         gates += [gate, gate]
         strips += [drain, common]
-    gates.append(dummy)
-    strips.append(dummy)
+    gate, drain = nets[last] if last else (dummy, dummy)
+    gates.append(gate)
+    strips.append(drain)
     return segment(kind, size, gates, strips)
+
+
+def sink_segment(size, device, fingers, nets, source_first=True):
+    """One diffusion of a single device's fingers, its source and drain strips alternating."""
+    gate, drain, source = nets[device]
+    ends = [source, drain] if source_first else [drain, source]
+    return segment("nmosHV", size, [gate] * fingers, [ends[k % 2] for k in range(fingers + 1)])
 
 
 # Resistors: straight units in series, alternately joined at the top and at the bottom
 
-def resistors(x, y, names, gap=2.0):
+def resistors(x, y, names, gap=2.0, unit_length=UNIT_LENGTH):
     """Resistor units from x, bodies from y upward; returns the free ends and the top."""
     top_y = y
     heads = []
     for name in names:
         kind, width, total, start, end = RESISTOR[name]
-        units = max(1, round(total / UNIT_LENGTH))
+        units = max(1, round(total / unit_length))
         length = round(total / units, 2)
         assert abs(length * units - total) < 0.005 * total
         xs = []
         for k in range(units):
             place(kind, {"w": um(width), "l": um(length)}, x, y)
             xs.append(x)
-            x += 0.85
+            x += width + 0.35
         for k in range(units - 1):
             head = y + length + 0.15 if k % 2 == 0 else y - 0.41
             box("m1", xs[k] + 0.02, head, xs[k + 1] + width - 0.02, head + 0.26)
@@ -469,17 +480,17 @@ def build():
     label("IN", in_x, (in_y + rst_in[1]) / 2)
     label("CSA_OUT", out_x, (out_y + rst_in[1]) / 2)
 
-    # input pair, cross-coupled: A B A B ... over B A B A ...
+    # input pair, cross-coupled: A B A B ... beside B A B A ..., one row for the short wide fingers
     well_bottom = cf_y + cf_side + 2.0
     _, _, fingers = SIZE["XMIN"]
     per_row = fingers // 4
     pair_nets = {"A": ("INN", "fold_a"), "B": ("vcom_filtered", "fold_b")}
-    pair_rows = [[paired_segment(pmos, SIZE["XMIN"], "tail", "tail",
-                                 [("A", "B")[(k + r) % 2] for k in range(2 * per_row)], pair_nets)]
-                 for r in range(2)]
-    pair_width = Row(channel_a, xa, 0, pair_rows[0]).right - xa
+    pair_segments = [paired_segment(pmos, SIZE["XMIN"], "tail", "tail",
+                                    [("A", "B")[(k + half) % 2] for k in range(2 * per_row)], pair_nets)
+                     for half in range(2)]
+    pair_width = Row(channel_a, xa, 0, pair_segments).right - xa
     y = tap(channel_a, "ntap1", "tail", xa, xa + pair_width, well_bottom) + 0.6
-    pair = stack(channel_a, xa, y, pair_rows)
+    pair = stack(channel_a, xa, y, [pair_segments])
     thick_oxide(pair)
     top_a = tap(channel_a, "ntap1", "tail", xa, xa + pair_width, pair[-1].top + 0.9)
     box("nwell", xa - 0.8, well_bottom - 0.3, pair[-1].right + 0.8, top_a + 0.3)
@@ -488,26 +499,42 @@ def build():
     xb0 = xa + width_a + 3.0
     channel_b = Channel(xb0, ["vcom_filtered", "VCOM", "IB_CSA", "bias_p", "VSS", "AVDD", "degen_n", "degen_p",
                               "degen_replica", "cascn", "cascp", "top_a", "top_b", "tail", "fold_b", "fold_a",
-                              "mirror", "CSA_OUT"])
+                              "mirror", "sink_a", "sink_b", "CSA_OUT"])
     xb = xb0 + channel_b.width + 1.0
     heads, bank_top = resistors(xb + 1.0, 3.0, ["XRCOM", "XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
     y = resistor_wires(channel_b, heads, 3.0, bank_top)
 
-    sink_nets = {"A": ("mirror", "fold_a"), "B": ("mirror", "fold_b")}
-    sinks = Row(channel_b, xb, 0, [paired_segment(nmos, SIZE["XMSINK"], "VSS", "VSS",
-                                                  ["A", "B", "B", "A"], sink_nets)])
+    # folding sinks A B A, common-centroid; their separate sources leave no strip to share
+    # between them, so each group is a diffusion of its own without dummies
+    sink_nets = {"A": ("mirror", "fold_a", "sink_a"), "B": ("mirror", "fold_b", "sink_b")}
+    _, _, fingers = SIZE["XMSINK"]
+    sinks = Row(channel_b, xb, 0, [
+        sink_segment(SIZE["XMSINK"], "A", fingers // 2, sink_nets),
+        sink_segment(SIZE["XMSINK"], "B", fingers, sink_nets),
+        sink_segment(SIZE["XMSINK"], "A", fingers // 2, sink_nets, source_first=False)])
     width_b = sinks.right - xb
     y = tap(channel_b, "ptap1", "VSS", xb, xb + width_b, y + 2.0) + 0.6
     sinks = Row(channel_b, xb, y, sinks.segments).draw()
     cascodes_n = Row(channel_b, xb, sinks.top + 0.4, [
-        segment(nmos, SIZE["XMCASN"], ["cascn"], ["fold_a", "CSA_OUT"]),
-        segment(nmos, SIZE["XMCASN"], ["cascn"], ["fold_b", "mirror"]),
+        segment(nmos, SIZE["XMCASN"], ["cascn"] * 2, ["fold_a", "CSA_OUT", "fold_a"]),
+        segment(nmos, SIZE["XMCASN"], ["cascn"] * 2, ["fold_b", "mirror", "fold_b"]),
         segment(nmos, SIZE["XMDIODEN"], ["cascn"], ["degen_n", "cascn"]),
         segment(nmos, SIZE["XMSINKP"], ["cascn"], ["degen_replica", "cascp"])]).draw()
     y = tap(channel_b, "ptap1", "VSS", xb, xb + width_b, cascodes_n.top + 0.9)
     thick_oxide([sinks, cascodes_n], xb - 0.5, xb + width_b + 0.5)
 
-    well_bottom = y + 2.5
+    # sink degeneration beside the sinks, two units each, both ends at the bottom and out by Metal4
+    sink_y = sinks.bottom
+    heads, sink_top = resistors(xb + width_b + 2.0, sink_y, ["XRSINKA", "XRSINKB"],
+                                unit_length=RESISTOR["XRSINKA"][2] / 2)
+    for number, (net, hx, head) in enumerate(heads):
+        assert head == sink_y
+        ty = sink_y - 1.6 - 0.6 * number
+        box("m1", hx - 0.15, ty - 0.15, hx + 0.15, sink_y - 0.3)
+        via(hx, ty, "m1", "m4")
+        channel_b.link(net, hx, ty)
+
+    well_bottom = max(y + 2.5, sink_top + 2.0)
     y = tap(channel_b, "ntap1", "AVDD", xb, xb + width_b, well_bottom) + 0.6
     cascodes_p = Row(channel_b, xb, y, [
         segment(pmos, SIZE["XMCASP"], ["cascp"], ["top_a", "CSA_OUT"]),
@@ -515,14 +542,17 @@ def build():
         segment(pmos, SIZE["XMDIODEP"], ["cascp"], ["degen_p", "cascp"])]).draw()
 
     # PMOS sources, one diffusion a row, all on AVDD
-    shared = {"R": "XMREF", "T": "XMTAIL", "A": "XMTOP", "B": "XMTOP", "N": "XMBIASN"}
-    assert len({SIZE[key][:2] for key in shared.values()}) == 1
+    # XMBIASN's single finger ends the middle row
+    shared = {"R": "XMREF", "T": "XMTAIL", "A": "XMTOP", "B": "XMTOP"}
+    assert len({SIZE[key][:2] for key in list(shared.values()) + ["XMBIASN"]}) == 1
+    assert SIZE["XMBIASN"][2] == 1
     counts = {name: SIZE[key][2] // 2 for name, key in shared.items()}
     source_nets = {"R": ("IB_CSA", "IB_CSA"), "T": ("bias_p", "tail"), "A": ("bias_p", "top_a"),
                    "B": ("bias_p", "top_b"), "N": ("bias_p", "cascn")}
     per_row = -(-sum(counts.values()) // 3)
-    source_rows = [[paired_segment(pmos, SIZE["XMTAIL"], "AVDD", "AVDD", sequence, source_nets)]
-                   for sequence in pairs(counts, per_row)]
+    source_rows = [[paired_segment(pmos, SIZE["XMTAIL"], "AVDD", "AVDD", sequence, source_nets,
+                                   "N" if number == 1 else None)]
+                   for number, sequence in enumerate(pairs(counts, per_row))]
     sources = stack(channel_b, xb, cascodes_p.top + 0.4, source_rows)
     thick_oxide([cascodes_p] + sources)
     right_b = max(row.right for row in sources + [sinks])
