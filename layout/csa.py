@@ -595,7 +595,7 @@ def build():
 
     channel_a.draw()
     channel_b.draw()
-    print(f"csa: {right_b:.1f} x {max(top_a, top_b):.1f} um")
+    print(f"csa: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
