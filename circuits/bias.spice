@@ -197,9 +197,9 @@ XMVBG VBG PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
 XRVBG VBG VSS VSS rppd w=0.5u l=2335u
 
 * threshold and shaper reference
-* R_TH is the threshold trim: VTH - VREF_SH = V_BG l(R_TH) / l(R_SET), 48 mV at 93 um.
+* R_TH is the threshold trim: VTH - VREF_SH = V_BG l(R_TH) / l(R_SET), 40 mV at 77 um.
 XMTH VTH PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
-XRTH VTH VREF_SH VSS rppd w=0.5u l=93u
+XRTH VTH VREF_SH VSS rppd w=0.5u l=77u
 XRREF VREF_SH VSS VSS rppd w=0.5u l=1950u                    ; 1.0 V
 
 * Comparator kicks on VTH return through R_TH and C_TH, and VREF_SH reaches the comparator
