@@ -17,7 +17,7 @@ Chit HIT 0 20f
 .options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.vref_sh) v(xch.vth)
-tran 5n 25u
+tran 10n 25u
 set wr_singlescale
 set wr_vecnames
 

@@ -18,7 +18,7 @@ Chit HIT 0 20f
 .options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
-tran 10n 95u
+tran 20n 95u
 set wr_singlescale
 set wr_vecnames
 

@@ -20,7 +20,7 @@ Chit HIT 0 20f
 .options method=gear reltol=1e-4 rshunt=1e13
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
-tran 10n 220u
+tran 20n 220u
 set wr_singlescale
 set wr_vecnames
 

@@ -7,8 +7,8 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF dc 1u ac 1
 
-* one event at 2 us
-Xdet IN AVDD detector q={charge} t0=2u period=10u count=1
+* one event at 0.5 us; each run starts from the operating point, at rest
+Xdet IN AVDD detector q={charge} t0=0.5u period=10u count=1
 Rsmall TEST_SMALL 0 100
 Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
@@ -20,14 +20,14 @@ Chit HIT 0 20f
 * joins its words, so every test compares two plain vectors
 save v(hit) v(dvdd) v(xch.sh_out)
 set low = 0
-set high = 1
+set high = 0.5
 set stray = 0
 set overflow = 0
 
 * the top of the range must fire
-alterparam charge = 1f
+alterparam charge = 0.5f
 reset
-tran 2n 3.5u
+tran 4n 2u
 let level = 0.5*vecmax(v(dvdd))
 let top = vecmax(v(hit))
 if top < level
@@ -36,16 +36,16 @@ end
 let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
 set fired_peak = "$&fired"
 
-* ten halvings of 0 to 1 fC
-repeat 10
+* nine halvings of 0 to 0.5 fC, to within 1 aC
+repeat 9
   let middle = ($low + $high)/2
   set middle = "$&middle"
   let coulomb = middle*1e-15
   alterparam charge = $&coulomb
   reset
-  tran 2n 3.5u
+  tran 4n 2u
   let level = 0.5*vecmax(v(dvdd))
-  let early = vecmax(v(hit) * (time lt 2u))
+  let early = vecmax(v(hit) * (time lt 0.5u))
   let top = vecmax(v(hit))
   if early > level
     set stray = 1
@@ -78,7 +78,7 @@ if $bandgap_ok < 1
   echo "threshold: V_BG outside 1.1 to 1.3 V; no threshold printed"
 else
   if $overflow > 0
-    echo "threshold: no hit at 1 fC; no threshold printed"
+    echo "threshold: no hit at 0.5 fC; no threshold printed"
   else
     if $stray > 0
       echo "threshold: HIT fired before the event; no threshold printed"

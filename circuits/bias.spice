@@ -1,8 +1,8 @@
 * bias currents and reference voltages
 .subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR
 
-* The startup testbench's operating point, at AVDD = 0 with DVDD up, converges only through gmin
-* stepping since the bandgap was added, and it fails at slow_hot with some orders of the lines below.
+* With AVDD at 0 V and DVDD up, the operating point of this block failed at the slow corners for
+* some orders of the lines below, so the startup decks add a 10 TOhm shunt on every node.
 
 * cascoded sinks
 XMCSA1 NCSA IREF VSS VSS sg13_hv_nmos w=25u l=2u ng=5

@@ -157,3 +157,36 @@ gain near one formed around 1 kHz. VCOM now comes from an NMOS source follower w
 string plus a replica diode, which costs 2 uA and leaves the level where it was. The extracted
 csa then gave 72.6 degrees at slow_cold (first floorplan, ``signoff sim signoff/channel.toml
 csa_loop --corner slow_cold``).
+
+Layout: first DRC and LVS runs of the csa
+-----------------------------------------
+The first drawings of the csa failed the kit's deck in a few places, each fixed in layout/csa.py.
+Each row of thick-oxide devices had its own TGO shape, closer than 0.86 um to the next, and some
+taps sat 0.1 um from an oxide edge, so one shape now covers each group of rows with the taps 0.9 um
+clear (TGO.b, TGO.e). Stacked via pads of 0.4 um at a 0.5 um pitch broke M2.b and are now 0.29 um
+tall. Resistor units at a 0.9 um pitch left gaps in their implants (pSD.b, EXTB.b), so they sit at
+0.85 um and the implants merge. The PMOS source rows and the upper row of the input pair lay more
+than 20 um from a well tie (LU.a) and got ntap rows. Metal3 lines that carried a port label were
+shorter than the label (M3.d, Pin.f). Cf sat 0.52 um from a grid capacitor (M5.b, TM1.b) and moved
+into the gap between capacitor rows. LVS refused the schematic's estimated wire loads, which the
+drawn csa no longer needs. After the csa was resized the folding sinks got separate sources, so
+they are drawn as three diffusions (A, B, A) without dummies, since a dummy between two nets would
+be a real device.
+
+Startup bench: operating point at AVDD = 0 V
+--------------------------------------------
+With the bandgap in place and VCOM on its follower, the startup deck's operating point (DVDD up,
+AVDD at 0 V) failed at slow_hot and slow_cold, and which corners failed changed with the order of
+the bias block's lines. Most nodes then float between devices that are all off. Starting the
+transient from rest instead made HIT follow DVDD while DVDD itself ramped below the hv PMOS
+threshold, and a ramped reference current did not help. The startup decks now add a 10 TOhm
+shunt from every node to ground (ngspice's rshunt), which draws 0.1 pA at IN, under the
+detector's leakage, and the operating point converges at every corner.
+
+Self-test fault: a slow path that is only a little faster
+---------------------------------------------------------
+The first planted fault drew the slow return device of INJ at the size of a switch, about 90
+times its current. At tt the falling 2 fC step then gave no hit, since MP2 carried the returning
+charge as about 10 nA. The planted fault is now the gate of that device wired to ENBL, so INJ
+returns within tens of nanoseconds, and selftest_run counts a hit after the falling edge of
+TEST_LARGE (extracted csa, tt, `signoff sim` on a patched copy).

@@ -13,6 +13,17 @@ returned to VCOM that carries 2 nA, made from a 50 nA leg by a 25:1 NMOS mirror.
 arrives, MP2 discharges Cf at a constant 1 nA, so the gain and the recovery follow that current
 rather than a gate bias that drifts with process, supply and temperature.
 
+The count threshold is VTH - VREF_SH = V_BG R_TH / R_SET. A small bandgap of pnpMPA devices in the
+bias block makes V_BG (about 1.2 V), and the current V_BG / R_SET runs through R_TH, so the
+threshold follows a ratio of rppd and neither the rppd sheet nor IREF. The self-test taps take the
+same current, so the test steps follow only cmim, like Cf. Every bench reads V_BG and prints no
+figure when it lies outside 1.1 to 1.3 V, because the bandgap's zero-current state is a DC solution
+too.
+
+The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
+and MP3B common-centroid, the 25:1 mirror as a common-centroid array around MN2 and the input pair
+cross-coupled. The channel's benches simulate it extracted.
+
 ```
             TEST_SMALL TEST_LARGE (DVDD logic)
                  |        |
@@ -64,7 +75,7 @@ Their rows, and the missed threshold window, stand in `signoff/pending`, so the 
 | DVDD | supply | 1.08 to 1.32 V | logic supply of the output stage and the up-shifters |
 | VSS | ground | 0 V | common ground of both supplies |
 | IN | input | VCOM (about 1.2 V) | detector anode; the cathode is biased at AVDD |
-| IREF | input | about 0.65 V | 1 uA reference current |
+| IREF | input | about 0.65 V | 1 uA reference current; it biases the blocks but does not set the threshold |
 | TEST_SMALL | input | DVDD logic | high steps the injection node by 25 mV (0.5 fC) |
 | TEST_LARGE | input | DVDD logic | high steps the injection node by 100 mV (2 fC) |
 | HIT | output | DVDD logic | one pulse for each event above threshold; low while AVDD is off |
@@ -74,23 +85,27 @@ Their rows, and the missed threshold window, stand in `signoff/pending`, so the 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
-| benches/ | ngspice decks, one a sign-off bench, the detector's bench model and the pulse measurement script |
-| signoff/ | channel.toml (benches and the project's own rows), the locked channel.limits.toml, and the list of open items |
-| tests/ | tests of the pulse measurement script, and their input cases |
-| doc/ | the design review table and the notes on design failures |
+| layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
+| benches/ | ngspice decks, one a bench, the detector's bench model and the pulse measurement script |
+| signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
+| crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
+| tests/ | tests of the pulse measurement script, their input cases, and the planted faults (faults/) |
+| doc/ | the design review, the notes on design failures, the crossing runs and the layout picture |
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and `signoff`, the sign-off tool
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic, Netgen and `signoff`, the sign-off tool
 of this project's machines. `signoff` is required: it runs every bench at every corner and holds each
 figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the csa into build/layout/csa.gds (`make layout-png` also renders doc/csa_layout.png) |
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
-| `make test` | the CI check: the measurement tests, the open items, then `signoff run` on each configuration |
+| `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
+| `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
 
-`.ci/run` installs what the checks use and calls `make test`. A whole run takes about
-15 minutes on eight cores.
+`.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen) and the kit, and calls
+`make test`.
