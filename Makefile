@@ -38,8 +38,9 @@ pending:
 # each block's shortest bench at the crossings outside the sign-off corners, and slow supply
 # ramps; outside CI, recorded in doc/crossings.rst
 CROSSINGS = bandgap_loop csa_loop shaper_loop pair selftest_run threshold noise startup_ramp
+CROSSINGS_CORES ?= 2
 crossings: layout
-	signoff sim crossings/crossings.toml $(CROSSINGS) --out build/signoff/crossings
+	signoff sim crossings/crossings.toml $(CROSSINGS) -j $(CROSSINGS_CORES) --out build/signoff/crossings
 
 # CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
 test: unit pending signoff

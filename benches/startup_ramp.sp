@@ -13,9 +13,9 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-* A 10 TOhm shunt from every node to ground lets the operating point at AVDD = 0 V converge,
+* A 100 GOhm shunt from every node to ground lets the operating point at AVDD = 0 V converge,
 * as in the startup deck.
-.options method=gear reltol=1e-4 rshunt=1e13
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 1.22m

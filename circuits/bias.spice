@@ -2,7 +2,7 @@
 .subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR
 
 * With AVDD at 0 V and DVDD up, the operating point of this block failed at the slow corners for
-* some orders of the lines below, so the startup decks add a 10 TOhm shunt on every node.
+* some orders of the lines below, so the startup decks add a 100 GOhm shunt on every node.
 
 * cascoded sinks
 XMCSA1 NCSA IREF VSS VSS sg13_hv_nmos w=25u l=2u ng=5

@@ -26,8 +26,8 @@ listed in ``signoff/pending``.
      - INJ rises through a transmission gate but returns to V0 through a slow path with a hold
        capacitor (time constant above 5 us), so the charge leaves IN as a sub-nA current.
      - ``selftest_run`` at every corner: rows ``selftest_small_fall`` and
-       ``selftest_large_fall`` (no hit after a falling edge). The planted fault with a fast
-       return path is not built yet.
+       ``selftest_large_fall`` (no hit after a falling edge), and the planted fault
+       ``tests/faults/fast_return.patch``, which the second row catches.
    * - 2
      - The charge threshold moves with R and Cf together and with the small-signal tail. A
        -3 sigma die at fast_hot sits near 2.6 ENC and counts noise at tens of kHz, while a
@@ -93,7 +93,8 @@ listed in ``signoff/pending``.
      - serious
      - Once the csa is drawn, the chain, threshold and noise benches run with the extracted
        csa inside the channel, against the same rows.
-     - Not built yet: the csa layout (listed as pending).
+     - ``signoff/channel.toml`` gives the csa its layout, so chain, threshold, noise, startup,
+       idle, pair and selftest_run simulate the extracted csa.
    * - 11
      - No row reads the self-test run. An up-shifter that fails at DVDD = 1.08 V, or a fast
        return path, passes every other row.
@@ -155,8 +156,9 @@ reading the plan and the first cut's netlists and waveforms. These rows carry on
      - serious by case
      - The slow ramps are run again with the bandgap in place. A level-based POR follows if a
        stray pulse appears.
-     - ``make crossings``: rows ``startup_ramp`` at 100 us and 1 ms at every corner, recorded
-       in ``doc/crossings.rst``.
+     - ``make crossings``: rows ``startup_ramp`` at 100 us and 1 ms at every corner. Not yet
+       run on this revision, so the case is listed in ``signoff/pending``
+       (``doc/crossings.rst``).
    * - 16
      - The bandgap meets the kit's HBT trap and has a zero-current state. npn13G2 carries a
        self-heating node that stalls at zero current or cold, and the zero-current state is a
@@ -176,4 +178,5 @@ reading the plan and the first cut's netlists and waveforms. These rows carry on
      - Both benches take the real bias block. The csa brings the OTA's inverting input (INN)
        and the feedback node (IN) out as separate ports, which ``channel`` joins.
      - ``csa_phase_margin`` on the extracted csa (``signoff/csa.toml``) and in the channel;
-       ``shaper_phase_margin``.
+       ``shaper_phase_margin``. Both loops also showed a second, positive loop through a
+       reference with the real bias (``doc/failures.rst``).

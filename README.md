@@ -40,32 +40,42 @@ cross-coupled. The channel's benches simulate it extracted.
 
 ## Results
 
-All figures come from `signoff run signoff/channel.toml` (the CI run of `make test`) on this
-revision's schematics, with estimated wire loads and no extracted layout yet. Rows with mismatch use
-30 fixed-seed samples a corner. ENC is a `.noise` estimate, since ngspice transients carry no
-device noise.
+The figures come from the clean-clone CI run of this revision (`bash .ci/run`, which runs
+`signoff run` on signoff/channel.toml and signoff/csa.toml), with the csa extracted from its drawn
+layout and every other block as a schematic with estimated wire loads. Rows with mismatch use fixed
+seeds. ENC is a `.noise` estimate, since ngspice transients carry no device noise. That run was
+stopped before it reached the threshold rows at slow_hot and fast_hot, the pair, the chain's
+mismatch samples, the fault and signoff/csa.toml, so those cells say "not in that run" or give a
+single-corner `signoff sim` run instead, with its view. The start-up row comes from single runs of
+the present startup deck (`signoff sim signoff/channel.toml startup --corner C`), whose solver
+shunt changed after that run. The crossings of process, supply and passives are in
+doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | 2 fC events counted once, of ten at 100 kHz | 10 | 10 | 10 | 10 | 10 | met |
-| Pulse width for 2 fC (us) | 0.4 to 1.5 | 0.62 | 0.70 | 0.73 | 0.55 | met |
-| CSA step for 2 fC (mV) | spread 15 % | 199.4 | 184.4 | 182.7 | 215.9 | met, spread 8.4 % |
-| CSA loop phase margin (deg) | 55 | 77.5 | 76.8 | 76.9 | 78.4 | met |
-| Shaper loop phase margin (deg) | 55 | 76.0 | 78.6 | 79.2 | 74.3 | met |
+| Pulse width for 2 fC (us) | 0.4 to 1.5 | 0.62 | 0.70 | 0.75 | 0.55 | met |
+| CSA step for 2 fC (mV) | spread 15 % | 213.2 | 201.3 | 198.1 | 221.5 | met, spread 7.1 % |
+| CSA loop phase margin (deg), extracted csa | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+| Shaper loop phase margin (deg) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
 | Start-up from a 10 us ramp: event counted, no stray pulse | 1 | 1 | 1 | 1 | 1 | met |
-| Threshold mismatch sigma (fC) | 0.05 | 0.010 | | | | met |
-| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.222 | 0.268 | 0.265 | 0.181 | met |
-| Threshold over noise, mean less 3 sigma | 5.5 | 5.34 | 7.28 | 6.46 | 3.84 | missed at tt and fast_hot |
-| ENC (e rms) | 300 (stretch 200) | 189 | | 200 | | met |
-| Idle supply current, AVDD and DVDD (uA) | 200 | 145.5 | | | | met |
+| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (16 samples) | not in that run | not in that run (nominal die 0.207, schematic csa) | met where run |
+| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0042 (16 samples) | not in that run | not in that run | met where run |
+| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.04 (16 samples) | not in that run | not in that run (nominal die 7.0, schematic csa) | met where run |
+| ENC (e rms) | 300 (stretch 200) | 152.8 | | 157.4 | | met, stretch met |
+| Idle supply current, AVDD and DVDD (uA) | 200 | 163.6 | | | | met |
 | Self-test hits, rising edges (0.5 fC, 2 fC) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Self-test hits after falling edges | 0 | 0 | 0 | 0 | 0 | met |
-| Self-test charge, small step (fC) | 0.375 to 0.625 | 0.50 | 0.59 | 0.60 | 0.42 | met |
-| Self-test charge, large step (fC) | 1.5 to 2.5 | 1.90 | 2.25 | 2.30 | 1.58 | met |
+| Self-test charge, small step (fC) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
+| Self-test charge, large step (fC) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
+| 2 fC then 0.5 fC 3 us later, both counted once | 2 | not in that run | 2 (single run) | not in that run | 2 (single run, schematic csa) | met where run |
+| Bandgap loop phase margin (deg) | 55 | 68.5 (single run, schematic) | not in that run | not in that run | not in that run | met where run |
+| V_BG (V) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
 
-The model, the sequencer and its flow, the drawn csa and the planted faults are not built yet.
-Their rows, and the missed threshold window, stand in `signoff/pending`, so the run ends in
-`SIGNOFF OPEN`.
+The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
+`signoff run signoff/csa.toml`. The model, the sequencer and its flow, the datasheet and their
+planted faults are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends
+in `SIGNOFF OPEN`.
 
 ## Ports
 
