@@ -200,7 +200,8 @@ got source degeneration and the input pair a shorter, wider gate, which took the
 set for about 0.23 fC at tt. The clean-clone CI run of this revision, with the extracted csa,
 measured 0.230 fC (sigma 0.0039 fC) and a threshold over noise of 9.51 (sigma 0.14) at tt over 30
 samples, and 0.254 fC (sigma 0.0042 fC) at slow_cold over the 16 samples it completed before it
-was stopped. Single runs of the nominal die gave 0.207 fC and 7.0 times the noise at fast_hot (schematic
-csa) and 0.209 fC and 7.6 at the fast_hot_low crossing (extracted csa). Both window rows are then
-met with a wide margin wherever they were run; fast_hot and slow_hot with mismatch were not in that
+was stopped. A separate run of eight samples at fast_hot (``signoff sim signoff/channel.toml threshold
+--corner fast_hot --samples 8``, extracted csa) gave 0.210 fC, sigma 0.0034 fC, and 7.32 times the
+noise at mean less 3 sigma, and the nominal die at the fast_hot_low crossing gave 0.209 fC and 7.6.
+Both window rows are met with a wide margin wherever they were run. slow_hot with mismatch was not
 run.

@@ -46,7 +46,8 @@ layout and every other block as a schematic with estimated wire loads. Rows with
 seeds. ENC is a `.noise` estimate, since ngspice transients carry no device noise. That run was
 stopped before it reached the threshold rows at slow_hot and fast_hot, the pair, the chain's
 mismatch samples, the fault and signoff/csa.toml, so those cells say "not in that run" or give a
-single-corner `signoff sim` run instead, with its view. The start-up row comes from single runs of
+single-corner `signoff sim` run of this revision instead (extracted csa unless the cell says
+schematic). The start-up row comes from single runs of
 the present startup deck (`signoff sim signoff/channel.toml startup --corner C`), whose solver
 shunt changed after that run. The crossings of process, supply and passives are in
 doc/crossings.rst.
@@ -59,18 +60,19 @@ doc/crossings.rst.
 | CSA loop phase margin (deg), extracted csa | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
 | Shaper loop phase margin (deg) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
 | Start-up from a 10 us ramp: event counted, no stray pulse | 1 | 1 | 1 | 1 | 1 | met |
-| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (16 samples) | not in that run | not in that run (nominal die 0.207, schematic csa) | met where run |
-| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0042 (16 samples) | not in that run | not in that run | met where run |
-| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.04 (16 samples) | not in that run | not in that run (nominal die 7.0, schematic csa) | met where run |
+| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (16 samples) | not in that run | 0.220 (8 samples, single run) | met where run |
+| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0042 (16 samples) | not in that run | 0.0034 (8 samples, single run) | met where run |
+| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.04 (16 samples) | not in that run | 7.32 (8 samples, single run) | met where run |
 | ENC (e rms) | 300 (stretch 200) | 152.8 | | 157.4 | | met, stretch met |
 | Idle supply current, AVDD and DVDD (uA) | 200 | 163.6 | | | | met |
 | Self-test hits, rising edges (0.5 fC, 2 fC) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Self-test hits after falling edges | 0 | 0 | 0 | 0 | 0 | met |
 | Self-test charge, small step (fC) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
 | Self-test charge, large step (fC) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
-| 2 fC then 0.5 fC 3 us later, both counted once | 2 | not in that run | 2 (single run) | not in that run | 2 (single run, schematic csa) | met where run |
+| 2 fC then 0.5 fC 3 us later, both counted once | 2 | 2 (single run) | 2 (single run) | not in that run | 2 (single run, schematic csa) | met where run |
 | Bandgap loop phase margin (deg) | 55 | 68.5 (single run, schematic) | not in that run | not in that run | not in that run | met where run |
 | V_BG (V) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
+| Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
 
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
 `signoff run signoff/csa.toml`. The model, the sequencer and its flow, the datasheet and their
