@@ -69,8 +69,9 @@ doc/crossings.rst.
 | Self-test hits after falling edges | 0 | 0 | 0 | 0 | 0 | met |
 | Self-test charge, small step (fC) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
 | Self-test charge, large step (fC) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
-| 2 fC then 0.5 fC 3 us later, both counted once | 2 | 2 (single run) | 2 (single run) | not in that run | 2 (single run, schematic csa) | met where run |
-| Bandgap loop phase margin (deg) | 55 | 68.5 (single run, schematic) | not in that run | not in that run | not in that run | met where run |
+| 2 fC then 0.5 fC 3 us later, both counted once | 2 | 2 (single run) | 2 (single run) | 2 (single run) | 2 (single run) | met |
+| VREF_SH and VTH - VREF_SH excursion in the pair (mV) | | 1.7, 6.9 | 1.5, 6.4 | 1.5, 6.0 | 2.0, 7.2 | printed |
+| Bandgap loop phase margin (deg) | 55 | 68.5 (single run) | 66.8 (single run) | 70.9 (single run) | 70.7 (single run) | met |
 | V_BG (V) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
 | Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
 
