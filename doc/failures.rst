@@ -191,7 +191,8 @@ The first planted fault drew the slow return device of INJ at the size of a swit
 times its current. At tt the falling 2 fC step then gave no hit, since MP2 carried the returning
 charge as about 10 nA. The planted fault is now the gate of that device wired to ENBL, so INJ
 returns within tens of nanoseconds, and selftest_run counts a hit after the falling edge of
-TEST_LARGE (extracted csa, tt, `signoff sim` on a patched copy).
+TEST_LARGE at every corner (extracted csa, the fault check of ``signoff run
+signoff/channel.toml --only faults`` on a clean clone).
 
 Attempt 3 changed the design rather than the trim. VTH - VREF_SH now comes from a bandgap over a
 ratio of rppd (V_BG R_TH / R_SET), so only the chain moves the threshold. The csa's folding sinks

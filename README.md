@@ -45,7 +45,8 @@ The figures come from the clean-clone CI run of this revision (`bash .ci/run`, w
 layout and every other block as a schematic with estimated wire loads. Rows with mismatch use fixed
 seeds. ENC is a `.noise` estimate, since ngspice transients carry no device noise. That run was
 stopped before it reached the threshold rows at slow_hot and fast_hot, the pair, the chain's
-mismatch samples, the fault and signoff/csa.toml, so those cells say "not in that run" or give a
+mismatch samples, the fault and signoff/csa.toml. `signoff run signoff/csa.toml` and the fault
+check were run apart on a clean clone, and the other cells say "not in that run" or give a
 single-corner `signoff sim` run of this revision instead (extracted csa unless the cell says
 schematic). The start-up row comes from single runs of
 the present startup deck (`signoff sim signoff/channel.toml startup --corner C`), whose solver
