@@ -201,8 +201,36 @@ got source degeneration and the input pair a shorter, wider gate, which took the
 set for about 0.23 fC at tt. The clean-clone CI run of this revision, with the extracted csa,
 measured 0.230 fC (sigma 0.0039 fC) and a threshold over noise of 9.51 (sigma 0.14) at tt over 30
 samples, and 0.254 fC (sigma 0.0042 fC) at slow_cold over the 16 samples it completed before it
-was stopped. A separate run of eight samples at fast_hot (``signoff sim signoff/channel.toml threshold
+was stopped. A separate run of all 30 samples at slow_cold (``signoff sim signoff/channel.toml threshold
+--corner slow_cold``, extracted csa) gave a mean plus 3 sigma of 0.267 fC, sigma 0.0046 fC, and
+11.02 times the noise, with every sample's operating point converged. A run of eight samples at fast_hot (``signoff sim signoff/channel.toml threshold
 --corner fast_hot --samples 8``, extracted csa) gave 0.210 fC, sigma 0.0034 fC, and 7.32 times the
 noise at mean less 3 sigma, and the nominal die at the fast_hot_low crossing gave 0.209 fC and 7.6.
 Both window rows are met with a wide margin wherever they were run. slow_hot with mismatch was not
 run.
+
+Bandgap: start-up oscillation, operating point and margin
+---------------------------------------------------------
+The first bandgap fed its error amplifier's tail from its own current and started by pulling the
+PMOS gate line. It relaxed with a period of about 11 us, with CTRL at its low rail and the tail
+collapsing with the core current. The start-up leg now lifts CTRL, the dominant node, through an
+NMOS follower. With the self-biased tail the channel's operating point also failed, and the
+fallback left VREF_SH at 0.82 V, so the tail now comes from the IREF master. A capacitor from
+CTRL to VSS gave only 36 to 52 degrees of margin, because the amplifier's mirror pole, the gate
+line and the VB node each cost 5 to 12 degrees. A 4.5 pF Miller capacitor from PGATE to CTRL gives
+67 to 71 degrees (``bandgap_loop``, schematic).
+
+Bandgap: mismatch and the self-test step
+----------------------------------------
+With a 1:8 emitter ratio and small devices, VTH - VREF_SH spread by 1.13 % over mismatch, mostly
+from the amplifier's offset and the branch sources. A 1:24 ratio, a 400 um2 pair, 4u/40u loads and
+3u/60u sources bring it to 0.40 % (``bandgap_loop`` with 30 samples at tt). The self-test steps
+first came out 5.5 % high, because the tap copy was a 1u/20u device against the 3u/60u branch
+sources. It is now a full unit, and the divider units were trimmed.
+
+Noise bench: the first cut's ENC was flattered
+----------------------------------------------
+In the noise bench's 0.2 fC event, the first cut's VREF_SH bounced by 7.8 mV and VTH by 9 mV. That
+added about 13 mV to the SH_OUT peak, which sets the bench's gain, so the first cut's 189 e and its
+thresholds read low. With VREF_SH held by 24 pF it moves 0.3 mV, and the same chain read 207 e
+before the csa's noise work brought it to 153 e.

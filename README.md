@@ -61,9 +61,9 @@ doc/crossings.rst.
 | CSA loop phase margin (deg), extracted csa | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
 | Shaper loop phase margin (deg) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
 | Start-up from a 10 us ramp: event counted, no stray pulse | 1 | 1 | 1 | 1 | 1 | met |
-| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (16 samples) | not in that run | 0.220 (8 samples, single run) | met where run |
-| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0042 (16 samples) | not in that run | 0.0034 (8 samples, single run) | met where run |
-| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.04 (16 samples) | not in that run | 7.32 (8 samples, single run) | met where run |
+| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (30 samples, single run) | not in that run | 0.220 (8 samples, single run) | met where run |
+| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0046 (30 samples, single run) | not in that run | 0.0034 (8 samples, single run) | met where run |
+| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.02 (30 samples, single run) | not in that run | 7.32 (8 samples, single run) | met where run |
 | ENC (e rms) | 300 (stretch 200) | 152.8 | | 157.4 | | met, stretch met |
 | Idle supply current, AVDD and DVDD (uA) | 200 | 163.6 | | | | met |
 | Self-test hits, rising edges (0.5 fC, 2 fC) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
