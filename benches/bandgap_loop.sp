@@ -76,8 +76,8 @@ else
           if ugf_hz < 0
             echo "bandgap_loop: no unity-gain crossing; no figure"
           else
-            if phase_at_ugf > 360
-              echo "bandgap_loop: phase at the crossing not found; no figure"
+            if (pm_deg < 0) | (pm_deg > 180)
+              echo "bandgap_loop: no plain negative loop at the crossing ($&pm_deg deg of margin); no figure"
             else
               echo "v_bg = $v_bg"
               echo "vth_mv = $vth_mv"
