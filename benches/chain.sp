@@ -17,7 +17,7 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 110u

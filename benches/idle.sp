@@ -13,7 +13,7 @@ Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
 * AVDD current includes the 1 uA reference, which the bench draws from AVDD
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg)
 tran 10n 30u

@@ -27,8 +27,22 @@ noise v(xch.sh_out, xch.vth) Iref dec 20 100 1g
 let shaper_noise_v = onoise_total
 set shaper_noise = "$&shaper_noise_v"
 
-* signal of the small event at the same nodes
-tran 1n 6u
+* rppd thermal noise against 4kTR
+op
+let resistance = v(rtest)/10e-6
+let kelvin = v(temperature) + 273.15
+set resistance = "$&resistance"
+set kelvin = "$&kelvin"
+noise v(rtest) Irtest lin 2 1meg 2meg
+setplot previous
+let expected = sqrt(4*1.380649e-23*$kelvin*$resistance)
+let ratio = onoise_spectrum[0]/expected
+set rppd_ratio = "$&ratio"
+
+* signal of the small event at the same nodes; ngspice runs .noise only on its sparse solver, so
+* the faster KLU solver comes in here
+option klu
+tran 2n 6u
 meas tran v_bg find v(xch.xbias.vbg) at=3u
 meas tran baseline avg v(xch.sh_out) from=2u to=3u
 meas tran peak max v(xch.sh_out) from=3u to=5u
@@ -40,20 +54,10 @@ if (v_bg ge 1.1) & (v_bg le 1.3)
   echo "shaper_noise_uv = $&shaper_noise_uv"
   echo "gain_uv_per_e = $&gain_uv_per_e"
   echo "enc_e = $&enc"
+  echo "rppd_noise_ratio = $rppd_ratio"
 else
   echo "noise: V_BG outside 1.1 to 1.3 V, no figure"
 end
 
-* rppd thermal noise against 4kTR
-op
-let resistance = v(rtest)/10e-6
-let kelvin = v(temperature) + 273.15
-set resistance = "$&resistance"
-set kelvin = "$&kelvin"
-noise v(rtest) Irtest lin 2 1meg 2meg
-setplot previous
-let expected = sqrt(4*1.380649e-23*$kelvin*$resistance)
-let ratio = onoise_spectrum[0]/expected
-echo "rppd_noise_ratio = $&ratio"
 .endc
 .end

@@ -15,7 +15,7 @@ Rlarge LARGE_DRIVE TEST_LARGE 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 95u

@@ -15,7 +15,7 @@ Chit HIT 0 20f
 
 * A 100 GOhm shunt from every node to ground lets the operating point at AVDD = 0 V converge,
 * as in the startup deck.
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e11 klu
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 1.22m

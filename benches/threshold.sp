@@ -7,27 +7,28 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF dc 1u ac 1
 
-* one event at 0.5 us; each run starts from the operating point, at rest
-Xdet IN AVDD detector q={charge} t0=0.5u period=10u count=1
+* one event at 0.2 us; each run starts from the operating point, at rest
+Xdet IN AVDD detector q={charge} t0=0.2u period=10u count=1
 Rsmall TEST_SMALL 0 100
 Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 * ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
 * joins its words, so every test compares two plain vectors
 save v(hit) v(dvdd) v(xch.sh_out)
-set low = 0
-set high = 0.5
+set low = 0.1
+set high = 0.42
 set stray = 0
 set overflow = 0
+set bottom_seen = 0
 
 * the top of the range must fire
-alterparam charge = 0.5f
+alterparam charge = 0.42f
 reset
-tran 4n 2u
+tran 5n 1.4u
 let level = 0.5*vecmax(v(dvdd))
 let top = vecmax(v(hit))
 if top < level
@@ -36,16 +37,17 @@ end
 let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
 set fired_peak = "$&fired"
 
-* nine halvings of 0 to 0.5 fC, to within 1 aC
-repeat 9
+* eight halvings of 0.1 to 0.42 fC, to within 1.25 aC; a threshold that sits at either end of the
+* range is no threshold, so the bottom must be seen not to fire
+repeat 8
   let middle = ($low + $high)/2
   set middle = "$&middle"
   let coulomb = middle*1e-15
   alterparam charge = $&coulomb
   reset
-  tran 4n 2u
+  tran 5n 1.4u
   let level = 0.5*vecmax(v(dvdd))
-  let early = vecmax(v(hit) * (time lt 0.5u))
+  let early = vecmax(v(hit) * (time lt 0.2u))
   let top = vecmax(v(hit))
   if early > level
     set stray = 1
@@ -56,10 +58,12 @@ repeat 9
     set fired_peak = "$&fired"
   else
     set low = $middle
+    set bottom_seen = 1
   end
 end
 
-* noise at the comparator input, for the margin of the threshold over the noise
+* noise at the comparator input, for the margin of the threshold over the noise; ngspice runs
+* .noise only on its sparse solver
 op
 let vth_mv = (v(xch.vth) - v(xch.vref_sh))*1000
 set vth_mv = "$&vth_mv"
@@ -69,7 +73,8 @@ set bandgap_ok = 0
 if (v_bg ge 1.1) & (v_bg le 1.3)
   set bandgap_ok = 1
 end
-noise v(xch.sh_out, xch.vth) Iref dec 20 100 1g
+option sparse
+noise v(xch.sh_out, xch.vth) Iref dec 10 100 1g
 let margin = $fired_peak/onoise_total
 let threshold = $high
 let vth_mv = $vth_mv
@@ -78,7 +83,10 @@ if $bandgap_ok < 1
   echo "threshold: V_BG outside 1.1 to 1.3 V; no threshold printed"
 else
   if $overflow > 0
-    echo "threshold: no hit at 0.5 fC; no threshold printed"
+    echo "threshold: no hit at 0.42 fC; no threshold printed"
+  else
+  if $bottom_seen < 1
+    echo "threshold: every halving fired, the threshold lies at or below 0.1 fC; no threshold printed"
   else
     if $stray > 0
       echo "threshold: HIT fired before the event; no threshold printed"
@@ -87,6 +95,7 @@ else
       echo "vth_mv = $&vth_mv"
       echo "threshold_over_enc = $&margin"
     end
+  end
   end
 end
 .endc
