@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: chain sim unit layout layout-png signoff test pending crossings clean
+.PHONY: chain sim unit layout layout-png signoff test pending crossings sequencer flow clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain: layout
@@ -41,6 +41,15 @@ CROSSINGS = bandgap_loop csa_loop shaper_loop pair selftest_run threshold noise 
 CROSSINGS_CORES ?= 2
 crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSINGS) -j $(CROSSINGS_CORES) --out build/signoff/crossings
+
+# self-test sequencer in Icarus: self-checking bench with background events, and the reset test
+sequencer:
+	signoff sim $(CONFIG) sequencer_sim --corner tt
+
+# the sequencer through the stock OpenROAD flow, work folders under build/flow
+FLOW_CORES ?= 2
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
 
 # CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
 test: unit pending signoff

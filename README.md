@@ -77,9 +77,90 @@ doc/crossings.rst.
 | Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
 
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
-`signoff run signoff/csa.toml`. The model, the sequencer and its flow, the datasheet and their
-planted faults are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends
+`signoff run signoff/csa.toml`. The model, the datasheet and the model's planted fault are not
+built yet. Their rows stand in `signoff/pending`, so the channel's run ends
 in `SIGNOFF OPEN`.
+
+## Self-test sequencer
+
+rtl/sequencer.sv runs the channel's self-test on DVDD from the bench's 10 MHz clock. A rising edge
+on start begins a sequence. We first watch HIT for 20 us with both test lines low, then raise
+TEST_SMALL for 10 us and keep watching for the 30 us in which the injection node returns, and then
+do the same with TEST_LARGE. Each step must give exactly one hit within 2 us of its rising edge. A
+step without one sets miss, and every other hit from start to the end of the last quiet window sets
+false_count, including a hit in a high window after its first 2 us. done then rises, and pass is set
+when neither flag is. The results hold until the next start.
+
+HIT is asynchronous, so it passes a two-flop synchroniser and a rising-edge detector, and a hit is
+seen two to three clocks after it arrives. rst_n clears every register at once and is released
+through two flops. start is taken as synchronous to clk.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a rising edge begins a sequence when busy is low |
+| hit | input | the channel's HIT, asynchronous |
+| test_small, test_large | output | the channel's TEST_SMALL and TEST_LARGE |
+| busy | output | high from start to done |
+| done | output | high from the end of a sequence to the next start |
+| pass | output | with done: neither miss nor false_count |
+| miss | output | a test step gave no hit within 2 us |
+| false_count | output | a hit outside the two response windows, or a second hit inside one |
+
+| Window | Length | Parameter (clock cycles) |
+|---|---|---|
+| idle | 20 us | IDLE_CYCLES = 200 |
+| response, the start of each high window | 2 us | RESPONSE_CYCLES = 20 |
+| high | 10 us | HIGH_CYCLES = 100 |
+| quiet | 30 us | QUIET_CYCLES = 300 |
+
+Every hit in the 100 us from start to the end of the last quiet window counts, so a Ni-63 event
+anywhere in it fails the sequence. With a source of activity r the chance of a clean pass is about
+exp(-r x 100 us): 0.90 at 1 kevents/s, 0.37 at 10 kevents/s and 4.5e-5 at 100 kevents/s.
+Self-test is therefore meant for production and for a shielded channel.
+
+The bench sequencer_sim (`make sequencer`) runs two Icarus tops. tb/sequencer_tb.sv drives the
+sequencer with the channel model (model/channel_model.sv) and checks the timeline of every
+sequence. Directed channels come first: a good one, one whose threshold lies above the small step,
+one that follows each hit with a second pulse, one whose hits arrive 3 us late, one with 2.5 us
+pulses and one with a 2 fC event in the idle window, each expecting its own flags. Then 300
+sequences run at each of 1, 3, 10, 30 and 100 kevents/s of 2 fC events with fixed seeds. The bench
+knows every event time and predicts each sequence's flags, accepting either outcome only for an
+event near a window edge or a test step, where it can merge with the test pulse or fall into its
+undershoot. Every disagreement is a failure. The measured pass probability against rate goes to
+pass_probability.csv in the run folder, beside exp(-r T) with T = 100 us at the nominal rate and at
+the rate that the seeded draw actually gave. tb/sequencer_reset_tb.sv holds rst_n low with unknown
+and then random inputs, releases it between clock edges, runs random starts and hits through
+several sequences and a second reset in the middle of one, and counts every output bit that is
+ever X or Z.
+
+flow/run.sh (`make flow`) takes the RTL through the stock OpenROAD flow of `$FLOW_HOME` on
+sg13g2_stdcell, with its work folders under build/flow, timing the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty together. flow/sequencer.sdc sets the 10 MHz clock, 5 % early and late
+derates and 20 ns of input and output delay, and bounds hit and rst_n by a 10 ns max delay
+without a hold check, since both enter synchronisers. The bench sequencer_flow prints the routing
+violations and the worst setup and hold slack over both corners, from the flow's own route
+metrics and from a per-corner report that the flow's final session writes.
+
+The figures below come from single runs of `signoff sim signoff/channel.toml sequencer_sim` and
+`sequencer_flow` at tt on this revision. The worst setup slack is that of the 10 ns bound on the
+asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Bench failures, directed channels and 1,500 predicted sequences | 0 | 0 |
+| Output bits ever X or Z in the reset test | 0 | 0 |
+| Routing violations (DRC and antenna) | 0 | 0 |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 9.645 and 9.857 |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.537 and 0.096 |
+
+| Background rate (kevents/s) | 1 | 3 | 10 | 30 | 100 |
+|---|---|---|---|---|---|
+| Events drawn, per second (thousands) | 0.55 | 2.62 | 9.05 | 29.3 | 99.0 |
+| Passes of 300 sequences | 285 | 237 | 127 | 14 | 0 |
+| Measured pass probability | 0.950 | 0.790 | 0.423 | 0.047 | 0 |
+| exp(-r x 100 us) at the drawn rate | 0.946 | 0.770 | 0.405 | 0.054 | 5.0e-5 |
 
 ## Ports
 
@@ -100,15 +181,19 @@ in `SIGNOFF OPEN`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
 | layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
-| benches/ | ngspice decks, one a bench, the detector's bench model and the pulse measurement script |
+| benches/ | ngspice decks, one a bench, the detector's bench model and the pulse measurement script; the sequencer's command benches and the flow report reader |
+| rtl/ | the self-test sequencer in SystemVerilog |
+| tb/ | the sequencer's self-checking Icarus bench and its reset test |
+| flow/ | the sequencer's OpenROAD flow script, its config.mk and SDC |
 | signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
-| tests/ | tests of the pulse measurement script, their input cases, and the planted faults (faults/) |
+| tests/ | tests of the measurement and report scripts, their input cases, and the planted faults (faults/) |
 | doc/ | the design review, the notes on design failures, the crossing runs and the layout picture |
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic, Netgen and `signoff`, the sign-off tool
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic, Netgen, Icarus
+Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`, the sign-off tool
 of this project's machines. `signoff` is required: it runs every bench at every corner and holds each
 figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
@@ -118,6 +203,8 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make layout` | draws the csa into build/layout/csa.gds (`make layout-png` also renders doc/csa_layout.png) |
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
+| `make sequencer` | the sequencer's Icarus bench and reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow, on two cores (FLOW_CORES) |
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
 | `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
 
