@@ -100,7 +100,7 @@ def pass_csv(rows):
 
 
 def simulate(top, sources, work, log_name):
-    binary = os.path.join(work, f"{top}.vvp")
+    binary = os.path.join(work, os.path.splitext(log_name)[0] + ".vvp")
     compile_command = ["iverilog", "-g2012", "-s", top, "-o", binary] + sources
     built = subprocess.run(compile_command, capture_output=True, text=True)
     if built.returncode != 0:
@@ -118,6 +118,35 @@ def simulate(top, sources, work, log_name):
     return run.stdout
 
 
+def stdcell_views():
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+    liberty = os.path.join(kit, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    models = [os.path.join(kit, "verilog", name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+    for path in [liberty] + models:
+        if not os.path.isfile(path):
+            raise BenchError(f"no {path}")
+    return liberty, models
+
+
+def synthesise(rtl, liberty, work):
+    """a gate netlist of the sequencer on sg13g2_stdcell, for the reset test"""
+    netlist = os.path.join(work, "sequencer_gates.v")
+    script = "; ".join([
+        f"read_slang {rtl}",
+        "synth -top sequencer -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "opt_clean",
+        "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        f"write_verilog -noattr {netlist}",
+    ])
+    run = subprocess.run(["yosys", "-q", "-l", os.path.join(work, "yosys.log"), "-p", script],
+                         capture_output=True, text=True)
+    if run.returncode != 0 or not os.path.isfile(netlist):
+        raise BenchError(f"yosys failed\n{run.stdout}{run.stderr}")
+    return netlist
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl", "sequencer.sv"))
@@ -133,10 +162,15 @@ def main(argv=None):
                                                os.path.join(ROOT, "tb", "sequencer_tb.sv")],
                               work, "sequencer_tb.log")
         failures, rows = read_bench(bench_text)
-        reset_text = simulate("sequencer_reset_tb", [args.rtl,
-                                                     os.path.join(ROOT, "tb", "sequencer_reset_tb.sv")],
-                              work, "sequencer_reset_tb.log")
-        unknown = read_reset(reset_text)
+        reset_tb = os.path.join(ROOT, "tb", "sequencer_reset_tb.sv")
+        unknown_rtl = read_reset(simulate("sequencer_reset_tb", [args.rtl, reset_tb], work,
+                                          "sequencer_reset_tb.log"))
+
+        # The gate netlist carries X where RTL if and case statements would hide it.
+        liberty, models = stdcell_views()
+        netlist = synthesise(args.rtl, liberty, work)
+        unknown_gates = read_reset(simulate("sequencer_reset_tb", [netlist] + models + [reset_tb],
+                                            work, "sequencer_reset_tb_gates.log"))
     except BenchError as error:
         print(f"sequencer_sim: {error}", file=sys.stderr)
         return 1
@@ -150,7 +184,9 @@ def main(argv=None):
     for row in rows:
         print(f"pass_probability_{row['rate_kevents']:g}k = {row['passes'] / row['sequences']:.4f}")
     print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    print(f"unknown_outputs_rtl = {unknown_rtl}")
+    print(f"unknown_outputs_gates = {unknown_gates}")
+    print(f"unknown_outputs = {unknown_rtl + unknown_gates}")
     return 0
 
 

@@ -52,7 +52,7 @@ module sequencer_reset_tb;
 
     always @(posedge clk) if (checking) #1 check("after a clock edge");
     always @(outputs) if (checking) #0 check("on a change");
-    always @(posedge done) sequences++;
+    always @(posedge done) if (checking) sequences++;
 
     // random stimulus
     int seed = SEED;
@@ -98,7 +98,7 @@ module sequencer_reset_tb;
         random_inputs(250000.0);
 
         // second reset in the middle of a sequence
-        wait (busy === 1'b1);
+        for (int cycle = 0; cycle < 3000 && busy !== 1'b1; cycle++) @(negedge clk);
         #(30000 + $urandom(seed) % 20000) rst_n = 1'b0;
         unknown_inputs(10);
         #($urandom(seed) % 100) rst_n = 1'b1;

@@ -95,6 +95,26 @@ class ResetTest(unittest.TestCase):
         self.assertEqual(sequencer_sim.read_reset(text), 1)
         self.assertIn("FAIL pass is x", text)
 
+    def test_unreset_state_caught_in_gates(self):
+        # With no reset on the state register, RTL case statements fall to their default and hide
+        # the X, while the gate netlist carries it to the outputs.
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        with open(os.path.join(ROOT, "rtl", "sequencer.sv")) as handle:
+            text = handle.read()
+        reset_line = "            state <= READY;\n            count <= '0;\n"
+        self.assertIn(reset_line, text)
+        rtl = os.path.join(work, "sequencer.sv")
+        with open(rtl, "w") as handle:
+            handle.write(text.replace(reset_line, "            count <= '0;\n"))
+
+        reset_tb = os.path.join(ROOT, "tb", "sequencer_reset_tb.sv")
+        liberty, models = sequencer_sim.stdcell_views()
+        netlist = sequencer_sim.synthesise(rtl, liberty, work)
+        gates = sequencer_sim.simulate("sequencer_reset_tb", [netlist] + models + [reset_tb], work,
+                                       "gates.log")
+        self.assertGreater(sequencer_sim.read_reset(gates), 0)
+
     def test_compile_error_fails(self):
         work = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, work)

@@ -133,7 +133,10 @@ pass_probability.csv in the run folder, beside exp(-r T) with T = 100 us at the 
 the rate that the seeded draw actually gave. tb/sequencer_reset_tb.sv holds rst_n low with unknown
 and then random inputs, releases it between clock edges, runs random starts and hits through
 several sequences and a second reset in the middle of one, and counts every output bit that is
-ever X or Z.
+ever X or Z. It runs twice, on the RTL and on a gate netlist that the bench synthesises with Yosys
+onto sg13g2_stdcell (typical Liberty, the kit's cell models), because RTL if and case statements
+turn an unknown condition into a known branch. A state register without reset, for example, shows
+no X in RTL but fills the outputs with X in gates. unknown_outputs is the sum of both runs.
 
 flow/run.sh (`make flow`) takes the RTL through the stock OpenROAD flow of `$FLOW_HOME` on
 sg13g2_stdcell, with its work folders under build/flow, timing the slow (1.08 V, 125 C) and fast
@@ -150,7 +153,7 @@ asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
 | Figure | Limit | Result |
 |---|---|---|
 | Bench failures, directed channels and 1,500 predicted sequences | 0 | 0 |
-| Output bits ever X or Z in the reset test | 0 | 0 |
+| Output bits ever X or Z in the reset test, RTL and gates | 0 | 0 and 0 |
 | Routing violations (DRC and antenna) | 0 | 0 |
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 9.645 and 9.857 |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.537 and 0.096 |
