@@ -81,7 +81,7 @@ module bench_unit #(
     );
 
     // The raised threshold lies between the model's shaper peaks for the small and the large step
-    // (about 100 mV and 400 mV at tt), so only the small step is lost.
+    // (about 130 mV and 530 mV at tt), so only the small step is lost.
     if (RAISED_THRESHOLD) begin : channel
         channel_model #(.threshold_mv(200.0)) model (
             .test_small(test_small), .test_large(test_large), .hit(channel_hit));
