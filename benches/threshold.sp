@@ -19,27 +19,16 @@ Chit HIT 0 20f
 * ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
 * joins its words, so every test compares two plain vectors
 save v(hit) v(dvdd) v(xch.sh_out)
-set low = 0.1
-set high = 0.42
+set low = 0.15
+set high = 0.35
 set stray = 0
-set overflow = 0
+set top_seen = 0
 set bottom_seen = 0
+set fired_peak = 0
 
-* the top of the range must fire
-alterparam charge = 0.42f
-reset
-tran 5n 1.4u
-let level = 0.5*vecmax(v(dvdd))
-let top = vecmax(v(hit))
-if top < level
-  set overflow = 1
-end
-let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
-set fired_peak = "$&fired"
-
-* eight halvings of 0.1 to 0.42 fC, to within 1.25 aC; a threshold that sits at either end of the
-* range is no threshold, so the bottom must be seen not to fire
-repeat 8
+* seven halvings of 0.15 to 0.35 fC, to within 1.6 aC; a threshold at either end of the range is no
+* threshold, so the search must have seen both a hit and a miss
+repeat 7
   let middle = ($low + $high)/2
   set middle = "$&middle"
   let coulomb = middle*1e-15
@@ -54,6 +43,7 @@ repeat 8
   end
   if top > level
     set high = $middle
+    set top_seen = 1
     let fired = vecmax(v(xch.sh_out)) - v(xch.sh_out)[0]
     set fired_peak = "$&fired"
   else
@@ -82,11 +72,11 @@ let vth_mv = $vth_mv
 if $bandgap_ok < 1
   echo "threshold: V_BG outside 1.1 to 1.3 V; no threshold printed"
 else
-  if $overflow > 0
-    echo "threshold: no hit at 0.42 fC; no threshold printed"
+  if $top_seen < 1
+    echo "threshold: no halving fired, the threshold lies at or above 0.35 fC; no threshold printed"
   else
   if $bottom_seen < 1
-    echo "threshold: every halving fired, the threshold lies at or below 0.1 fC; no threshold printed"
+    echo "threshold: every halving fired, the threshold lies at or below 0.15 fC; no threshold printed"
   else
     if $stray > 0
       echo "threshold: HIT fired before the event; no threshold printed"
