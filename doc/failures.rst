@@ -234,3 +234,31 @@ In the noise bench's 0.2 fC event, the first cut's VREF_SH bounced by 7.8 mV and
 added about 13 mV to the SH_OUT peak, which sets the bench's gain, so the first cut's 189 e and its
 thresholds read low. With VREF_SH held by 24 pF it moves 0.3 mV, and the same chain read 207 e
 before the csa's noise work brought it to 153 e.
+
+CI: the extracted csa slowed every bench
+----------------------------------------
+With the csa extracted, the clean-clone CI run took 33 minutes against its aim of 30. The extracted
+csa has 194 MOS devices (49 of them dummies with every terminal on one rail) and about 1000
+capacitors, and with the MOS models' internal nodes the channel's netlist holds 3014 nodes, 1936 of
+them in the csa. Every operating point needs dynamic gmin stepping, which took 4.7 s at tt against
+1.0 s with the csa schematic, and every halving of the threshold search starts from one. The
+transient decks now run on ngspice's KLU solver (the operating point takes 2.4 s), `.noise` stays
+on the sparse solver, which is the only one ngspice runs it on, and the threshold search puts its
+event at 0.2 us, stops at 1.4 us and halves 0.15 to 0.35 fC seven times. One threshold run at tt
+went from about 84 s to 48 s (``signoff sim signoff/channel.toml threshold --corner tt --samples
+0``), and seven mismatch samples gave the same thresholds as before within the 1 to 2 aC
+resolution of the two searches.
+
+CSA: oscillation while POR holds the reset switch
+-------------------------------------------------
+In the start-up runs of the extracted csa at tt and slow_cold, CSA_OUT oscillates at about 17 MHz
+between 0.5 V and 2.3 V from 12 us to 44 us, while POR falls from 2.5 V to 1.5 V and holds XMRST
+on. The schematic shows only a short burst at 12 us. XMRST closes the loop from CSA_OUT to IN
+through tens of kOhm, which with the 1 pF detector puts a pole inside the OTA's bandwidth, and the
+OTA is compensated for a feedback factor near 1/130, not 1. HIT is held low during POR, so the
+startup row still counts the event once with no stray pulse at every corner, but the oscillation
+lifts VCOM by up to 140 mV and costs the startup deck some 40,000 time steps. It is not fixed in
+this revision. The fix needs a new csa layout: a reset switch strong enough to keep its pole above
+the OTA's unity-gain frequency, or a reset that returns IN and CSA_OUT to VCOM apart
+(``signoff sim`` of the startup deck to 60 us at tt with POR, VFB, CSA_OUT, IN and VCOM saved,
+extracted csa).
