@@ -17,7 +17,8 @@ Chit HIT 0 20f
 * With AVDD at 0 V most nodes float between devices that are all off, and the operating point
 * failed at the slow corners. A 100 GOhm shunt from every node to ground gives the solver a path.
 * It draws 12 pA at IN, above the detector's cold leakage but about 1 % of the 1 nA return current.
-.options method=gear reltol=1e-4 rshunt=1e11 klu
+* These decks stay on the sparse solver: with KLU the AVDD = 0 V operating point failed at slow_hot.
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 220u

@@ -15,7 +15,8 @@ Chit HIT 0 20f
 
 * A 100 GOhm shunt from every node to ground lets the operating point at AVDD = 0 V converge,
 * as in the startup deck.
-.options method=gear reltol=1e-4 rshunt=1e11 klu
+* These decks stay on the sparse solver: with KLU the AVDD = 0 V operating point failed at slow_hot.
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n 1.22m
