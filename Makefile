@@ -7,11 +7,15 @@ PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: chain sim unit layout layout-png signoff test pending crossings clean
+.PHONY: chain model sim unit layout layout-png signoff test pending crossings clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain: layout
 	signoff sim $(CONFIG) chain --corner tt
+
+# block runs, then the channel model against the transistors on the same events, at one corner
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

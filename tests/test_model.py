@@ -1,0 +1,249 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import modelfit  # noqa: E402
+from pulses import MeasureError  # noqa: E402
+
+# a return of 0.1 mV/ns with a 25 mV tail, so tau_tail = 250 ns
+TAIL_MV, TAIL_NS = 25.0, 250.0
+
+
+def csa_drop(at, cf_ff, charge_fc, rise_loss_ns, end=3e-6, step=5e-9):
+    """CSA drop in V after one event, as the model makes it: a step, then the exact return."""
+    start = modelfit.csa_return(1000 * charge_fc / cf_ff, rise_loss_ns, TAIL_MV, TAIL_NS)
+    time = [k * step for k in range(int(round(end / step)) + 1)]
+    drop = [0.0 if t < at else 1e-3 * modelfit.csa_return(start, 1e9 * (t - at), TAIL_MV, TAIL_NS) for t in time]
+    return time, drop
+
+
+class Return(unittest.TestCase):
+    def test_large_step_returns_at_constant_slope(self):
+        # 200 mV falls by 0.1 mV/ns, less a constant tail offset
+        after = modelfit.csa_return(200.0, 500.0, TAIL_MV, TAIL_NS)
+        self.assertAlmostEqual(after, 150.0, delta=0.1)
+
+    def test_small_step_decays_with_the_tail(self):
+        after = modelfit.csa_return(0.5, 250.0, TAIL_MV, TAIL_NS)
+        self.assertAlmostEqual(after, 0.5 / math.e, delta=0.005)
+
+    def test_backwards_undoes_forwards(self):
+        for start in (3.0, 40.0, 180.0):
+            later = modelfit.csa_return(start, 120.0, TAIL_MV, TAIL_NS)
+            self.assertAlmostEqual(modelfit.csa_return(later, -120.0, TAIL_MV, TAIL_NS), start, places=9)
+
+    def test_tail_time_constant(self):
+        early = modelfit.csa_return(30.0, 300.0, TAIL_MV, TAIL_NS)
+        late = modelfit.csa_return(30.0, 900.0, TAIL_MV, TAIL_NS)
+        self.assertAlmostEqual(modelfit.tail_time_constant(early, late, 600.0, TAIL_MV / TAIL_NS), TAIL_NS, delta=0.1)
+
+    def test_tail_must_decay(self):
+        with self.assertRaises(MeasureError):
+            modelfit.tail_time_constant(5.0, 8.0, 600.0, 0.1)
+        with self.assertRaises(MeasureError):
+            modelfit.tail_time_constant(8.0, 5.0, 600.0, -0.1)
+
+
+class Feedback(unittest.TestCase):
+    def steps(self, cf_ff, rise_loss_ns):
+        measured = []
+        for charge in (2.0, 0.3):
+            time, drop = csa_drop(1e-6, cf_ff, charge, rise_loss_ns)
+            measured.append(modelfit.event_step(time, drop, 1e-6, TAIL_MV, TAIL_NS))
+        return measured
+
+    def test_known_capacitance_and_loss(self):
+        for cf_ff, rise_loss_ns in ((10.0, 50.0), (9.0, -70.0), (12.0, 0.0)):
+            large, small = self.steps(cf_ff, rise_loss_ns)
+            fitted_cf, fitted_loss = modelfit.fit_feedback(2.0, large, 0.3, small, TAIL_MV, TAIL_NS)
+            self.assertAlmostEqual(fitted_cf, cf_ff, delta=0.01)
+            self.assertAlmostEqual(fitted_loss, rise_loss_ns, delta=0.5)
+
+    def test_step_of_two_femtocoulombs(self):
+        large, _ = self.steps(10.0, 0.0)
+        self.assertAlmostEqual(large, 200.0, delta=0.1)
+
+    def test_swapped_steps_fail(self):
+        large, small = self.steps(10.0, 20.0)
+        with self.assertRaises(MeasureError):
+            modelfit.fit_feedback(2.0, small, 0.3, large, TAIL_MV, TAIL_NS)
+
+    def test_charge_for_step_inverts_the_step(self):
+        step = modelfit.csa_return(1000 * 0.5 / 10.0, 40.0, TAIL_MV, TAIL_NS)
+        self.assertAlmostEqual(modelfit.charge_for_step(step, 10.0, 40.0, TAIL_MV, TAIL_NS), 0.5, places=6)
+        with self.assertRaises(MeasureError):
+            modelfit.charge_for_step(-step, 10.0, 40.0, TAIL_MV, TAIL_NS)
+
+
+class Shaper(unittest.TestCase):
+    def test_step_response_of_a_known_crrc(self):
+        # 20 mV step, gain 8, tau 150 ns: peak 8 x 20 / e at 150 ns
+        inputs = [0.0] * 10 + [20.0] * 390
+        outputs = [8.0 * 20.0 * (t / 150.0) * math.exp(-t / 150.0) if t > 0 else 0.0
+                   for t in (5.0 * (k - 10) for k in range(400))]
+        gain, tau_ns, pole_ns = modelfit.fit_shaper(inputs, outputs, 5.0)
+        self.assertAlmostEqual(tau_ns, 150.0, delta=2.0)
+        self.assertAlmostEqual(gain, 8.0, delta=0.2)
+        self.assertLessEqual(pole_ns, 3.0)
+
+    def test_extra_pole_is_found(self):
+        inputs = [0.0] * 10 + [20.0] * 390
+        outputs = modelfit.crrc_response(inputs, 150.0, 5.0, 8.0, 30.0)
+        gain, tau_ns, pole_ns = modelfit.fit_shaper(inputs, outputs, 5.0)
+        self.assertAlmostEqual(pole_ns, 30.0, delta=1.0)
+        self.assertAlmostEqual(tau_ns, 150.0, delta=1.0)
+        self.assertAlmostEqual(gain, 8.0, delta=0.05)
+        # the pole delays and lowers the peak
+        plain = modelfit.crrc_response(inputs, 150.0, 5.0, 8.0)
+        self.assertLess(max(outputs), max(plain))
+        self.assertGreater(outputs.index(max(outputs)), plain.index(max(plain)))
+
+    def test_inverted_output_gives_negative_gain(self):
+        inputs = [0.0] * 10 + [20.0] * 390
+        outputs = [-v for v in modelfit.crrc_response(inputs, 100.0, 5.0, 6.0, 20.0)]
+        gain, tau_ns, _ = modelfit.fit_shaper(inputs, outputs, 5.0)
+        self.assertAlmostEqual(gain, -6.0, delta=0.01)
+        self.assertAlmostEqual(tau_ns, 100.0, delta=0.5)
+
+    def test_event_peak(self):
+        # a step that does not return gives the CR-RC peak 1/e; a faster return gives less
+        self.assertAlmostEqual(modelfit.event_peak(1.0, 10.0, 0.0, 25.0, 1e9, 150.0, 0.0), 100 / math.e, delta=0.3)
+        slow = modelfit.event_peak(0.3, 10.0, 0.0, 25.0, 1000.0, 150.0, 0.0)
+        fast = modelfit.event_peak(0.3, 10.0, 0.0, 25.0, 100.0, 150.0, 0.0)
+        self.assertGreater(slow, 1.3 * fast)
+        self.assertAlmostEqual(modelfit.event_peak(0.6, 10.0, 0.0, 25.0, 1e9, 150.0, 0.0) / 60, 1 / math.e, delta=0.01)
+
+    def test_still_input_fails(self):
+        with self.assertRaises(MeasureError):
+            modelfit.fit_shaper([1.0] * 50, [0.0] * 50, 5.0)
+        with self.assertRaises(MeasureError):
+            modelfit.fit_shaper([1.0] * 50, [0.0] * 40, 5.0)
+
+
+class Comparator(unittest.TestCase):
+    def triangle(self):
+        # 0 to 80 mV and back over 16 us; HIT follows 30 mV up and 15 mV down, 50 ns late
+        time = [k * 10e-9 for k in range(1601)]
+        wave = [0.08 * (t / 8e-6 if t < 8e-6 else (16e-6 - t) / 8e-6) for t in time]
+        up, down = 30 / 80 * 8e-6 + 50e-9, 16e-6 - 15 / 80 * 8e-6 + 50e-9
+        hit = [1.2 if up <= t < down else 0.0 for t in time]
+        return time, wave, hit
+
+    def test_trip_points(self):
+        time, wave, hit = self.triangle()
+        rise, fall = modelfit.trip_points(time, wave, hit, 0.6)
+        self.assertAlmostEqual(rise, 0.0305, delta=0.0002)
+        self.assertAlmostEqual(fall, 0.0145, delta=0.0002)
+
+    def test_delays(self):
+        time, wave, hit = self.triangle()
+        rise, fall = modelfit.comparator_delays(time, wave, hit, 0.6, 0.030, 0.015, 0.0)
+        self.assertAlmostEqual(rise, 50e-9, delta=11e-9)
+        self.assertAlmostEqual(fall, 50e-9, delta=11e-9)
+
+    def test_unequal_delays_are_not_swapped(self):
+        time = [k * 10e-9 for k in range(1601)]
+        wave = [0.08 * (t / 8e-6 if t < 8e-6 else (16e-6 - t) / 8e-6) for t in time]
+        up, down = 30 / 80 * 8e-6 + 40e-9, 16e-6 - 15 / 80 * 8e-6 + 120e-9
+        hit = [1.2 if up <= t < down else 0.0 for t in time]
+        rise, fall = modelfit.comparator_delays(time, wave, hit, 0.6, 0.030, 0.015, 0.0)
+        self.assertAlmostEqual(rise, 40e-9, delta=11e-9)
+        self.assertAlmostEqual(fall, 120e-9, delta=11e-9)
+
+    def test_no_pulse_fails(self):
+        time, wave, _ = self.triangle()
+        with self.assertRaises(MeasureError):
+            modelfit.trip_points(time, wave, [0.0] * len(time), 0.6)
+
+
+class Compare(unittest.TestCase):
+    def test_width_error_and_count(self):
+        reference = [(1e-6, 1.6e-6), (11e-6, 11.6e-6), (21e-6, 21.3e-6)]
+        model = [(1.05e-6, 1.62e-6), (11.02e-6, 11.56e-6), (21e-6, 21.36e-6), (31e-6, 31.2e-6)]
+        worst, difference = modelfit.compare_pulses(reference, model, 0.3e-6)
+        self.assertAlmostEqual(worst, 20.0, delta=0.01)
+        self.assertEqual(difference, 1)
+
+    def test_worst_in_either_order(self):
+        first = [(1e-6, 1.5e-6), (11e-6, 11.5e-6)]
+        second = [(1e-6, 1.55e-6), (11e-6, 11.6e-6)]
+        self.assertAlmostEqual(modelfit.compare_pulses(first, second, 0.3e-6)[0], 20.0, delta=0.01)
+        swapped = [(1e-6, 1.6e-6), (11e-6, 11.55e-6)]
+        self.assertAlmostEqual(modelfit.compare_pulses(first, swapped, 0.3e-6)[0], 20.0, delta=0.01)
+
+    def test_missing_pulse_counts_negative(self):
+        reference = [(1e-6, 1.6e-6), (11e-6, 11.6e-6)]
+        worst, difference = modelfit.compare_pulses(reference, reference[:1], 0.3e-6)
+        self.assertEqual(difference, -1)
+        self.assertEqual(worst, 0.0)
+
+    def test_nothing_in_common_fails(self):
+        with self.assertRaises(MeasureError):
+            modelfit.compare_pulses([(1e-6, 1.6e-6)], [(5e-6, 5.6e-6)], 0.3e-6)
+
+    def test_edges_to_pulses(self):
+        self.assertEqual(modelfit.edges_to_pulses([(1.0, 1), (1.5, 0), (3.0, 1), (3.2, 0)]),
+                         [(1.0, 1.5), (3.0, 3.2)])
+        for edges in ([(1.0, 1), (1.5, 1)], [(1.0, 1)], [(1.0, 2)], [(1.0, 0)]):
+            with self.assertRaises(MeasureError):
+                modelfit.edges_to_pulses(edges)
+
+    def test_count_loss(self):
+        self.assertAlmostEqual(modelfit.count_loss_pct(20000, 18800), 6.0)
+        for events, counted in ((0, 0), (100, 101), (100, -1)):
+            with self.assertRaises(MeasureError):
+                modelfit.count_loss_pct(events, counted)
+
+
+class Noise(unittest.TestCase):
+    def test_rice_on_a_flat_band(self):
+        # white noise up to B: sigma^2 = S B, crossing rate B / sqrt(3) at zero
+        frequencies = [k * 1e4 for k in range(1, 1001)]
+        density = [1e-7] * len(frequencies)
+        rate, sigma = modelfit.rice_rate(frequencies, density, 0.0)
+        band = frequencies[-1] - frequencies[0]
+        self.assertAlmostEqual(sigma, 1e-7 * math.sqrt(band), delta=1e-9)
+        self.assertAlmostEqual(rate, math.sqrt((frequencies[-1] ** 3 - frequencies[0] ** 3) / 3 / band), delta=50)
+        higher, _ = modelfit.rice_rate(frequencies, density, 2 * sigma)
+        self.assertAlmostEqual(higher / rate, math.exp(-2), delta=1e-6)
+
+    def test_bad_spectrum_fails(self):
+        with self.assertRaises(MeasureError):
+            modelfit.rice_rate([1.0, 1.0], [1e-7, 1e-7], 0.01)
+        with self.assertRaises(MeasureError):
+            modelfit.rice_rate([1.0, 2.0], [0.0, 0.0], 0.01)
+
+    def test_spectrum_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "noise.dat")
+            with open(path, "w") as handle:
+                handle.write(" frequency onoise_spectrum\n 1e3 2e-7\n 2e3 1e-7\n")
+            self.assertEqual(modelfit.read_spectrum(path, "onoise_spectrum"), ([1e3, 2e3], [2e-7, 1e-7]))
+        for case in ("garbled_noise.dat", "absent_noise.dat"):
+            with self.assertRaises(MeasureError):
+                modelfit.read_spectrum(os.path.join(HERE, "cases", case), "onoise_spectrum")
+
+
+class Windows(unittest.TestCase):
+    def test_slope_and_mean(self):
+        time = [k * 1e-8 for k in range(101)]
+        wave = [1.0 - 1e5 * t for t in time]
+        self.assertAlmostEqual(modelfit.slope(time, wave, 2e-7, 8e-7), -1e5, delta=1)
+        self.assertAlmostEqual(modelfit.mean(time, wave, 0.0, 2e-8), 0.999, places=9)
+
+    def test_empty_window_fails(self):
+        time = [k * 1e-8 for k in range(101)]
+        with self.assertRaises(MeasureError):
+            modelfit.mean(time, time, 2e-6, 3e-6)
+        with self.assertRaises(MeasureError):
+            modelfit.slope(time, time, 2e-7, 2.1e-7)
+        with self.assertRaises(MeasureError):
+            modelfit.value_at(time, time, 2e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
