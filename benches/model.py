@@ -13,7 +13,6 @@ from pulses import MeasureError, pulses, read_waves  # noqa: E402
 import modelfit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # event times of the block decks
 LARGE_AT, SMALL_AT, TEST_AT, PULSE_AT = 5e-6, 11e-6, 2e-6, 0.5e-6
@@ -25,6 +24,7 @@ TRAIN_FC = 2.0
 TRAIN = [10e-6 * k for k in range(1, 11)]
 STOP = 106e-6
 PAIR_TOLERANCE = 0.3e-6
+STEP_NS = 10.0
 UNDERSHOOT_GAP = 1.5e-6
 
 # Poisson arrivals for the count loss: 20000 events at a 100 kHz mean, so the loss settles to
@@ -74,22 +74,7 @@ class Bench:
                      "Timestep too small", "timestep too small"):
             if sign in text:
                 raise MeasureError(f"{name}: ngspice reports '{sign}' ({name}.log)")
-
-        figures = {}
-        for line in text.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise MeasureError(f"{name}: '{line.strip()}' holds no number")
-        for bound in ("v_bg_low", "v_bg_high"):
-            if bound not in figures:
-                raise MeasureError(f"{name}: no {bound} in {name}.log")
-        if not (figures["v_bg_low"] >= 1.1 and figures["v_bg_high"] <= 1.3):
-            raise MeasureError(f"{name}: V_BG left 1.1 to 1.3 V "
-                               f"({figures['v_bg_low']:.4f} to {figures['v_bg_high']:.4f} V)")
-        return figures
+        return modelfit.log_figures(text, name)
 
     def model(self, name, parameters, events):
         """Run the model on (time s, charge fC) events in Icarus and return its HIT pulses in s."""
@@ -115,32 +100,15 @@ class Bench:
         print(f"model.py: model on {name} ran {clock.time() - started:.0f} s", file=sys.stderr)
         if run.returncode != 0 or "model_events: done" not in run.stdout:
             raise MeasureError(f"the model run on {name} failed ({name}_vvp.log)")
-        return modelfit.edges_to_pulses(read_edges(edges_name))
+        return modelfit.edges_to_pulses(modelfit.read_edges(edges_name))
 
     def figure(self, name, value):
         self.figures.append((name, value))
 
 
-def read_edges(path):
-    edges = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, start=1):
-                fields = line.split()
-                if len(fields) != 2:
-                    raise MeasureError(f"{path} line {number} is not a time and a level")
-                try:
-                    edges.append((1e-9 * float(fields[0]), int(fields[1])))
-                except ValueError:
-                    raise MeasureError(f"{path} line {number}: '{line.strip()}' is not a time and a level")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-    return edges
-
-
 def extract(bench):
-    """The model's parameters at this corner, from the four block decks."""
-    csa_run = bench.spice("model_csa")
+    """The model's parameters at this corner, from the block decks."""
+    bench.spice("model_csa")
     waves = read_waves(bench.path("model_csa.dat"), ["hit", "csa_out", "sf_out", "sh_out", "vref_sh"])
     time, csa = waves["time"], waves["csa_out"]
 
@@ -173,9 +141,7 @@ def extract(bench):
     test_large_mv = modelfit.event_step(test["time"], [large_rest - v for v in test["csa_out"]], TEST_AT,
                                         tail_mv, tail_ns)
 
-    # follower gain from settled levels, and the shaper from the small step at CSA_OUT. The
-    # follower's output resistance adds to R1 and its pole to the amplifier's, so the shaper is
-    # fitted from CSA_OUT, not from SF_OUT, with one extra pole.
+    # follower gain from settled levels, and a shaper fit to each step at CSA_OUT for the record
     shaper_run = bench.spice("model_shaper", {"csa_rest": f"{rest:.6f}"})
     shaper = read_waves(bench.path("model_shaper.dat"), ["csa_out", "sf_out", "sh_out", "vref_sh"])
     st = shaper["time"]
@@ -190,25 +156,35 @@ def extract(bench):
         sh_before = modelfit.mean(st, sh_rel, before - 100e-9, before)
         inputs = [1000 * gain * (csa_before - v) for v in modelfit.resample(st, shaper["csa_out"], before, after, 5e-9)]
         outputs = [1000 * (v - sh_before) for v in modelfit.resample(st, sh_rel, before, after, 5e-9)]
-        fits[label] = (gain, *modelfit.fit_shaper(inputs, outputs, 5.0))
-    follower_gain, shaper_gain, shaper_tau_ns, shaper_pole_ns = fits["small"]
+        fits[label] = (gain, *modelfit.fit_shaper([(inputs, outputs)], 5.0))
+    follower_gain = fits["small"][0]
 
-    # check: the model's peak for the 0.3 fC event against SH_OUT in the csa deck
+    # The model's shaper is fitted to SH_OUT of the csa deck's three events, driven by the model's
+    # own CSA. The CSA step leaves out the first 50 ns of CSA_OUT, its rise and ringing, and a
+    # shaper fitted to steps puts small pulses some 15 ns early on their falling edge.
     channel_sh = [s - r for s, r in zip(waves["sh_out"], waves["vref_sh"])]
-    small_sh_rest = modelfit.mean(time, channel_sh, SMALL_AT - 0.5e-6, SMALL_AT)
-    small_peak = 1000 * (max(modelfit.window(time, channel_sh, SMALL_AT, SMALL_AT + 1e-6)) - small_sh_rest)
-    model_peak = follower_gain * shaper_gain * modelfit.event_peak(
-        SMALL_FC, cf_ff, rise_loss_ns, tail_mv, tail_ns, shaper_tau_ns, shaper_pole_ns)
+    series, peaks = [], []
+    for at, step_mv in ((LARGE_AT, large_mv), (SMALL_AT, small_mv), (TEST_AT, test_small_mv)):
+        sh_base = modelfit.mean(time, channel_sh, at - 0.4e-6, at)
+        outputs = [1000 * (v - sh_base) for v in modelfit.resample(time, channel_sh, at, at + 3e-6, 5e-9)]
+        inputs = [0.0] + [follower_gain * modelfit.csa_return(step_mv, 5.0 * (k + 1), tail_mv, tail_ns)
+                          for k in range(len(outputs) - 1)]
+        series.append((inputs, outputs))
+        peaks.append(max(outputs))
+    shaper_gain, shaper_tau_ns, shaper_pole_ns = modelfit.fit_shaper(series, 5.0)
+    small_sh_rest = modelfit.mean(time, channel_sh, SMALL_AT - 0.4e-6, SMALL_AT)
+    small_peak = peaks[1]
+    model_peak = max(modelfit.crrc_response(series[1][0], shaper_tau_ns, 5.0, shaper_gain, shaper_pole_ns))
 
     # comparator: static trip points on a slow triangle, then the least pulse of the small event's
     # shape that it counts. The gap between the two sets the pole ahead of the model's comparator,
     # which acts on rising inputs only, and the rise delay on the 2 fC pulse is what it leaves.
-    comparator_run = bench.spice("model_comparator", {"vref_sh": f"{shaper_run['vref_sh_v']:.6f}"})
+    bench.spice("model_comparator", {"vref_sh": f"{shaper_run['vref_sh_v']:.6f}"})
     comparator = read_waves(bench.path("model_comparator.dat"), ["sh_out", "vref_sh", "hit"])
     triangle = [s - r for s, r in zip(comparator["sh_out"], comparator["vref_sh"])]
     rise_trip, fall_trip = modelfit.trip_points(comparator["time"], triangle, comparator["hit"], bench.level)
     sh_rest = modelfit.mean(time, channel_sh, LARGE_AT - 0.5e-6, LARGE_AT)
-    threshold = rise_trip - sh_rest
+    threshold_mv = 1000 * (rise_trip - sh_rest)
 
     shape = [(v - small_sh_rest) / (small_peak / 1000)
              for v in modelfit.resample(time, channel_sh, SMALL_AT, SMALL_AT + 1.5e-6, 5e-9)]
@@ -219,12 +195,19 @@ def extract(bench):
     if "pulse_height_v" not in pulse_run:
         raise MeasureError("the pulse bisection gives no height (model_pulse.log)")
     pulse_height = pulse_run["pulse_height_v"]
-    comparator_tau_ns = modelfit.comparator_pole(shape, 5.0, pulse_height, threshold)
+
+    # The channel counts an event whose SH_OUT peak reaches that height; small events scale, so
+    # that is a charge, and the pole is chosen so that the model counts from the same charge.
+    counted_fc = SMALL_FC * 1000 * pulse_height / small_peak
+    response = modelfit.event_response(counted_fc, cf_ff, rise_loss_ns, tail_mv, tail_ns, shaper_tau_ns,
+                                       shaper_pole_ns, follower_gain * shaper_gain, STEP_NS)
+    top = max(response)
+    comparator_tau_ns = modelfit.comparator_pole([v / top for v in response], STEP_NS, top, threshold_mv)
 
     large_sh = [1000 * (v - sh_rest) for v in modelfit.resample(time, channel_sh, LARGE_AT, LARGE_AT + 2e-6, 1e-9)]
     rise_delay, fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
                                                         rise_trip, fall_trip, LARGE_AT)
-    lag = modelfit.rise_lag(large_sh, 1.0, comparator_tau_ns, 1000 * threshold)
+    lag = modelfit.rise_lag(large_sh, 1.0, comparator_tau_ns, threshold_mv)
     if 1e9 * rise_delay < lag:
         raise MeasureError(f"the comparator pole lags the 2 fC pulse by {lag:.1f} ns, HIT by {1e9 * rise_delay:.1f} ns")
 
@@ -237,13 +220,14 @@ def extract(bench):
         "shaper_gain": shaper_gain,
         "shaper_tau_ns": shaper_tau_ns,
         "shaper_pole_ns": shaper_pole_ns,
-        "threshold_mv": 1000 * threshold,
+        "threshold_mv": threshold_mv,
         "hysteresis_mv": 1000 * (rise_trip - fall_trip),
         "comparator_tau_ns": comparator_tau_ns,
         "rise_delay_ns": 1e9 * rise_delay - lag,
         "fall_delay_ns": 1e9 * fall_delay,
         "test_small_fc": modelfit.charge_for_step(test_small_mv, cf_ff, rise_loss_ns, tail_mv, tail_ns),
         "test_large_fc": modelfit.charge_for_step(test_large_mv, cf_ff, rise_loss_ns, tail_mv, tail_ns),
+        "step_ns": STEP_NS,
     }
     for key, value in parameters.items():
         bench.figure(key, value)
@@ -251,16 +235,19 @@ def extract(bench):
     bench.figure("csa_step_small_mv", small_mv)
     bench.figure("tail_tau_ns", tail_ns)
     bench.figure("pulse_height_mv", 1000 * pulse_height)
+    bench.figure("counted_fc", counted_fc)
     bench.figure("comparator_rise_delay_ns", 1e9 * rise_delay)
     bench.figure("comparator_fall_delay_ns", 1e9 * fall_delay)
     bench.figure("small_sh_peak_mv", small_peak)
     bench.figure("small_sh_peak_error_pct", 100 * (model_peak / small_peak - 1))
-    bench.figure("follower_gain_large", fits["large"][0])
-    bench.figure("shaper_step_gain_large", fits["large"][1])
-    bench.figure("shaper_tau_large_ns", fits["large"][2])
-    bench.figure("shaper_pole_large_ns", fits["large"][3])
+    for label in ("small", "large"):
+        bench.figure(f"follower_gain_{label}_step", fits[label][0])
+        bench.figure(f"shaper_gain_{label}_step", fits[label][1])
+        bench.figure(f"shaper_tau_{label}_step_ns", fits[label][2])
+        bench.figure(f"shaper_pole_{label}_step_ns", fits[label][3])
 
-    # noise counts from the .noise run at the comparator input, by Rice's formula
+    # Noise counts from .noise at the comparator input and Rice's formula on the static threshold.
+    # Short noise excursions need more than that threshold, so the rate is an upper estimate.
     bench.spice("model_noise")
     frequencies, density = modelfit.read_spectrum(bench.path("model_noise.dat"), "onoise_spectrum")
     rate, sigma = modelfit.rice_rate(frequencies, density, 1e-3 * parameters["threshold_mv"])

@@ -1,17 +1,59 @@
 """Parameter extraction and comparison for the channel model bench.
 
-Times are in seconds and voltages in volts where waveforms come from ngspice; model quantities use
-the model's own units (ns, mV, fC). Every function raises MeasureError rather than return a figure
-it could not measure.
+Waveforms from ngspice are in seconds and volts, the model's quantities in ns, mV and fC.
 """
 
 import math
+import re
 
 from pulses import MeasureError, crossing, pulses
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # delays after an event at which a CSA step is taken back to the event time
 STEP_DELAYS = (100e-9, 150e-9, 200e-9, 250e-9, 300e-9)
 
+
+# ngspice logs and model output
+
+def log_figures(text, name):
+    """Figures echoed as 'name = number' in an ngspice log; V_BG must have stayed in 1.1 to 1.3 V."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{name}: '{line.strip()}' holds no number")
+    for bound in ("v_bg_low", "v_bg_high"):
+        if bound not in figures:
+            raise MeasureError(f"{name}: the log gives no {bound}")
+    if not (figures["v_bg_low"] >= 1.1 and figures["v_bg_high"] <= 1.3):
+        raise MeasureError(f"{name}: V_BG left 1.1 to 1.3 V "
+                           f"({figures['v_bg_low']:.4f} to {figures['v_bg_high']:.4f} V)")
+    return figures
+
+
+def read_edges(path):
+    """HIT edges written by the model's testbench, as (time s, level) pairs."""
+    edges = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                try:
+                    if len(fields) != 2:
+                        raise ValueError
+                    edges.append((1e-9 * float(fields[0]), int(fields[1])))
+                except ValueError:
+                    raise MeasureError(f"{path} line {number}: '{line.strip()}' is not a time and a level")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    return edges
+
+
+# waveforms
 
 def window(time, wave, start, end):
     values = [v for t, v in zip(time, wave) if start <= t <= end]
@@ -154,21 +196,31 @@ def crrc_response(inputs, tau_ns, step_ns, gain=1.0, pole_ns=0.0):
     return result
 
 
-def fit_shaper(inputs, outputs, step_ns):
-    """Gain, time constant (ns) and extra pole (ns) of the shaper that best maps inputs to outputs.
+def fit_shaper(series, step_ns):
+    """Gain, time constant (ns) and extra pole (ns) of the shaper that best maps each input series
+    to its output series, least squares with each series scaled by its peak.
 
-    Least squares: the time constant from 20 to 500 ns and the pole up to 80 ns in 5 ns steps,
-    then both in finer steps about the best."""
-    if len(inputs) != len(outputs) or len(inputs) < 10:
-        raise MeasureError("the shaper fit needs two equal series of at least ten samples")
+    The time constant is searched from 20 to 500 ns and the pole up to 80 ns in 5 ns steps, then
+    both in finer steps about the best."""
+    if not series:
+        raise MeasureError("the shaper fit has no series")
+    for inputs, outputs in series:
+        if len(inputs) != len(outputs) or len(inputs) < 10:
+            raise MeasureError("the shaper fit needs pairs of equal series of at least ten samples")
+        if max(abs(v) for v in outputs) == 0:
+            raise MeasureError("a shaper output does not move")
+    weights = [1 / max(abs(v) for v in outputs) ** 2 for _, outputs in series]
 
     def trial(tau_ns, pole_ns):
-        unit = crrc_response(inputs, tau_ns, step_ns, 1.0, pole_ns)
-        power = sum(u * u for u in unit)
+        units = [crrc_response(inputs, tau_ns, step_ns, 1.0, pole_ns) for inputs, _ in series]
+        power = sum(w * sum(u * u for u in unit) for w, unit in zip(weights, units))
         if power == 0:
             raise MeasureError("the shaper input does not move")
-        gain = sum(u * y for u, y in zip(unit, outputs)) / power
-        return sum((gain * u - y) ** 2 for u, y in zip(unit, outputs)), gain, tau_ns, pole_ns
+        gain = sum(w * sum(u * y for u, y in zip(unit, outputs))
+                   for w, unit, (_, outputs) in zip(weights, units, series)) / power
+        error = sum(w * sum((gain * u - y) ** 2 for u, y in zip(unit, outputs))
+                    for w, unit, (_, outputs) in zip(weights, units, series))
+        return error, gain, tau_ns, pole_ns
 
     best = min(trial(20.0 + 5 * k, 5.0 * j) for k in range(97) for j in range(17))
     if best[2] in (20.0, 500.0) or best[3] == 80.0:
@@ -178,11 +230,14 @@ def fit_shaper(inputs, outputs, step_ns):
     return gain, tau_ns, pole_ns
 
 
-def event_peak(charge_fc, cf_ff, rise_loss_ns, tail_mv, tail_ns, tau_ns, pole_ns, step_ns=5.0, length_ns=2000.0):
-    """Peak of the model's unit-gain shaper output (mV) for one event on a CSA at rest."""
+def event_response(charge_fc, cf_ff, rise_loss_ns, tail_mv, tail_ns, tau_ns, pole_ns, gain=1.0,
+                   step_ns=5.0, length_ns=2000.0):
+    """The model's shaper output (mV) for one event on a CSA at rest, one sample a step.
+
+    The event arrives at the start of the first step, so the CSA has returned for one step at its end."""
     start = csa_return(1000 * charge_fc / cf_ff, rise_loss_ns, tail_mv, tail_ns)
-    drop = [0.0] + [csa_return(start, k * step_ns, tail_mv, tail_ns) for k in range(int(length_ns / step_ns))]
-    return max(crrc_response(drop, tau_ns, step_ns, 1.0, pole_ns))
+    drop = [0.0] + [csa_return(start, (k + 1) * step_ns, tail_mv, tail_ns) for k in range(int(length_ns / step_ns))]
+    return crrc_response(drop, tau_ns, step_ns, gain, pole_ns)
 
 
 # comparator
@@ -234,11 +289,10 @@ def comparator_input(samples, tau_ns, step_ns):
 
 
 def comparator_pole(shape, step_ns, height, threshold):
-    """Time constant (ns) of the comparator's input pole that makes a pulse of this shape and height
-    just reach the static threshold, as the pulse bisection found; shape peaks at 1."""
+    """Time constant (ns) of the comparator's input pole that makes a pulse of this shape (peak 1)
+    and height just reach the static threshold, as the pulse bisection found."""
     if not 0 < threshold < height:
-        raise MeasureError(f"the least counted pulse ({1000 * height:g} mV) is not above the static "
-                           f"threshold ({1000 * threshold:g} mV)")
+        raise MeasureError(f"the least counted pulse ({height:g}) is not above the static threshold ({threshold:g})")
 
     def peak(tau_ns):
         return height * max(comparator_input(shape, tau_ns, step_ns))

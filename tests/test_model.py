@@ -85,7 +85,7 @@ class Shaper(unittest.TestCase):
         inputs = [0.0] * 10 + [20.0] * 390
         outputs = [8.0 * 20.0 * (t / 150.0) * math.exp(-t / 150.0) if t > 0 else 0.0
                    for t in (5.0 * (k - 10) for k in range(400))]
-        gain, tau_ns, pole_ns = modelfit.fit_shaper(inputs, outputs, 5.0)
+        gain, tau_ns, pole_ns = modelfit.fit_shaper([(inputs, outputs)], 5.0)
         self.assertAlmostEqual(tau_ns, 150.0, delta=2.0)
         self.assertAlmostEqual(gain, 8.0, delta=0.2)
         self.assertLessEqual(pole_ns, 3.0)
@@ -93,7 +93,7 @@ class Shaper(unittest.TestCase):
     def test_extra_pole_is_found(self):
         inputs = [0.0] * 10 + [20.0] * 390
         outputs = modelfit.crrc_response(inputs, 150.0, 5.0, 8.0, 30.0)
-        gain, tau_ns, pole_ns = modelfit.fit_shaper(inputs, outputs, 5.0)
+        gain, tau_ns, pole_ns = modelfit.fit_shaper([(inputs, outputs)], 5.0)
         self.assertAlmostEqual(pole_ns, 30.0, delta=1.0)
         self.assertAlmostEqual(tau_ns, 150.0, delta=1.0)
         self.assertAlmostEqual(gain, 8.0, delta=0.05)
@@ -105,23 +105,37 @@ class Shaper(unittest.TestCase):
     def test_inverted_output_gives_negative_gain(self):
         inputs = [0.0] * 10 + [20.0] * 390
         outputs = [-v for v in modelfit.crrc_response(inputs, 100.0, 5.0, 6.0, 20.0)]
-        gain, tau_ns, _ = modelfit.fit_shaper(inputs, outputs, 5.0)
+        gain, tau_ns, _ = modelfit.fit_shaper([(inputs, outputs)], 5.0)
         self.assertAlmostEqual(gain, -6.0, delta=0.01)
         self.assertAlmostEqual(tau_ns, 100.0, delta=0.5)
 
-    def test_event_peak(self):
+    def test_event_response(self):
         # a step that does not return gives the CR-RC peak 1/e; a faster return gives less
-        self.assertAlmostEqual(modelfit.event_peak(1.0, 10.0, 0.0, 25.0, 1e9, 150.0, 0.0), 100 / math.e, delta=0.3)
-        slow = modelfit.event_peak(0.3, 10.0, 0.0, 25.0, 1000.0, 150.0, 0.0)
-        fast = modelfit.event_peak(0.3, 10.0, 0.0, 25.0, 100.0, 150.0, 0.0)
-        self.assertGreater(slow, 1.3 * fast)
-        self.assertAlmostEqual(modelfit.event_peak(0.6, 10.0, 0.0, 25.0, 1e9, 150.0, 0.0) / 60, 1 / math.e, delta=0.01)
+        def peak(charge, tail_ns, gain=1.0):
+            return max(modelfit.event_response(charge, 10.0, 0.0, 25.0, tail_ns, 150.0, 0.0, gain))
+
+        self.assertAlmostEqual(peak(1.0, 1e9), 100 / math.e, delta=0.3)
+        self.assertAlmostEqual(peak(1.0, 1e9, 8.0), 800 / math.e, delta=2.4)
+        self.assertGreater(peak(0.3, 1000.0), 1.3 * peak(0.3, 100.0))
+        self.assertAlmostEqual(peak(0.6, 1e9) / 60, 1 / math.e, delta=0.01)
 
     def test_still_input_fails(self):
         with self.assertRaises(MeasureError):
-            modelfit.fit_shaper([1.0] * 50, [0.0] * 50, 5.0)
+            modelfit.fit_shaper([([1.0] * 50, [0.0] * 50)], 5.0)
         with self.assertRaises(MeasureError):
-            modelfit.fit_shaper([1.0] * 50, [0.0] * 40, 5.0)
+            modelfit.fit_shaper([([1.0] * 50, [1.0] * 40)], 5.0)
+        with self.assertRaises(MeasureError):
+            modelfit.fit_shaper([], 5.0)
+
+    def test_events_of_two_sizes(self):
+        # a large step and a small decaying event through the same shaper give its values back
+        large = [0.0] + [200.0 - 0.1 * 5 * k for k in range(399)]
+        small = [0.0] + [30.0 * math.exp(-5.0 * k / 230.0) for k in range(399)]
+        series = [(x, modelfit.crrc_response(x, 160.0, 5.0, 7.5, 30.0)) for x in (large, small)]
+        gain, tau_ns, pole_ns = modelfit.fit_shaper(series, 5.0)
+        self.assertAlmostEqual(gain, 7.5, delta=0.05)
+        self.assertAlmostEqual(tau_ns, 160.0, delta=1.0)
+        self.assertAlmostEqual(pole_ns, 30.0, delta=1.0)
 
 
 class Comparator(unittest.TestCase):
@@ -153,6 +167,31 @@ class Comparator(unittest.TestCase):
         rise, fall = modelfit.comparator_delays(time, wave, hit, 0.6, 0.030, 0.015, 0.0)
         self.assertAlmostEqual(rise, 40e-9, delta=11e-9)
         self.assertAlmostEqual(fall, 120e-9, delta=11e-9)
+
+    def pulse_shape(self):
+        # CR-RC pulse of 150 ns, peak 1, 10 ns samples
+        return [(k * 10 / 150.0) * math.exp(1 - k * 10 / 150.0) for k in range(200)]
+
+    def test_comparator_pole_round_trip(self):
+        shape = self.pulse_shape()
+        seen = max(modelfit.comparator_input(shape, 80.0, 10.0))
+        self.assertAlmostEqual(modelfit.comparator_pole(shape, 10.0, 60.0, 60.0 * seen), 80.0, delta=0.1)
+        # a taller least pulse means a slower stage
+        self.assertGreater(modelfit.comparator_pole(shape, 10.0, 72.0, 60.0 * seen), 100.0)
+        with self.assertRaises(MeasureError):
+            modelfit.comparator_pole(shape, 10.0, 40.0, 45.0)
+
+    def test_stage_falls_at_once(self):
+        stage = modelfit.comparator_input([0.0, 50.0, 100.0, 100.0, 20.0, 0.0], 80.0, 10.0)
+        self.assertLess(stage[2], 50.0)
+        self.assertEqual(stage[4], 20.0)
+        self.assertEqual(stage[5], 0.0)
+
+    def test_rise_lag(self):
+        # a ramp seen through a pole lags by the time constant once the pole has settled
+        ramp = [0.0] * 10 + [0.5 * k for k in range(2000)]
+        self.assertAlmostEqual(modelfit.rise_lag(ramp, 1.0, 80.0, 600.0), 80.0, delta=1.0)
+        self.assertAlmostEqual(modelfit.rise_lag(ramp, 1.0, 20.0, 600.0), 20.0, delta=1.0)
 
     def test_no_pulse_fails(self):
         time, wave, _ = self.triangle()
@@ -226,6 +265,40 @@ class Noise(unittest.TestCase):
         for case in ("garbled_noise.dat", "absent_noise.dat"):
             with self.assertRaises(MeasureError):
                 modelfit.read_spectrum(os.path.join(HERE, "cases", case), "onoise_spectrum")
+
+
+class Logs(unittest.TestCase):
+    LOG = "v_bg_low            =  1.201e+00 at=  5.2e-06\nv_bg_low = 1.201\nv_bg_high = 1.203\nvref_sh_v = 1.003\n"
+
+    def test_figures_and_bandgap(self):
+        figures = modelfit.log_figures(self.LOG, "deck")
+        self.assertEqual(figures, {"v_bg_low": 1.201, "v_bg_high": 1.203, "vref_sh_v": 1.003})
+
+    def test_bandgap_outside_its_window_fails(self):
+        for low, high in (("0.2", "1.2"), ("1.2", "1.31"), ("1.09", "1.2")):
+            with self.assertRaises(MeasureError):
+                modelfit.log_figures(f"v_bg_low = {low}\nv_bg_high = {high}\n", "deck")
+
+    def test_missing_or_garbled_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            modelfit.log_figures("v_bg_low = 1.2\n", "deck")
+        with self.assertRaises(MeasureError):
+            modelfit.log_figures(self.LOG + "pulse_height_v = 0.05x\n", "deck")
+        with self.assertRaises(MeasureError):
+            modelfit.log_figures("v_bg_low = \nv_bg_high = \n", "deck")
+
+    def test_edges_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "edges.txt")
+            with open(path, "w") as handle:
+                handle.write("10073.547 1\n10650.049 0\n")
+            edges = modelfit.read_edges(path)
+        self.assertEqual([level for _, level in edges], [1, 0])
+        self.assertAlmostEqual(edges[0][0], 10.073547e-6, delta=1e-15)
+        self.assertAlmostEqual(edges[1][0], 10.650049e-6, delta=1e-15)
+        for case in ("garbled_edges.txt", "absent_edges.txt"):
+            with self.assertRaises(MeasureError):
+                modelfit.read_edges(os.path.join(HERE, "cases", case))
 
 
 class Windows(unittest.TestCase):
