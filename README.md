@@ -77,9 +77,83 @@ doc/crossings.rst.
 | Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
 
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
-`signoff run signoff/csa.toml`. The model, the sequencer and its flow, the datasheet and their
-planted faults are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends
-in `SIGNOFF OPEN`.
+`signoff run signoff/csa.toml`. The sequencer and its flow, the datasheet and the planted faults
+of the model and the logic are not built yet. Their rows stand in `signoff/pending`, so the
+channel's run ends in `SIGNOFF OPEN`.
+
+## Channel model
+
+model/channel_model.sv is a real-number SystemVerilog model of the channel for Icarus. It has the
+channel's TEST_SMALL, TEST_LARGE and HIT as test_small, test_large and hit, and a task
+`detector_event(charge_fc)` for a detector event at the current time. The CSA step of Q/Cf returns
+through MP2 as I_fb (1 - exp(-V/UT)), which is both the constant-current return of large events and
+the resistive tail of small ones. The follower's gain, one extra pole and a CR-RC of equal time
+constants make SH_OUT, undershoot included. The comparator has the static trip point and the
+hysteresis of the transistors, a pole on rising inputs, because a short pulse must rise well above
+the static trip point to be counted, and a rise and a fall delay. A rising test line injects its
+test charge, and a falling one returns it with a 6 us time constant. The states advance in 10 ns
+steps by exact exponential updates, and the model sleeps while the channel is at rest, so 100 ms of
+2 fC events at 100 kHz take about 25 s. Its defaults are the tt values below.
+
+The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
+decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
+outside 1.1 to 1.3 V.
+
+| Deck | What it gives |
+|---|---|
+| model_csa | channel with TEST_SMALL raised at 2 us, 2 fC at 5 us and 0.3 fC at 11 us: return slope, tail, Cf and the loss during the rise, the small test charge, SH_OUT of the three events for the shaper fit, comparator delays |
+| model_selftest | channel with TEST_LARGE raised: the large test charge |
+| model_shaper | follower and shaper from a stepped CSA_OUT: follower gain, and step fits of the shaper as extra figures |
+| model_comparator | comparator from a slow triangle on SH_OUT: rising and falling trip points |
+| model_pulse | comparator: the least pulse of the small event's shape that it counts, by bisection |
+| model_noise | `.noise` at the comparator input, for a noise count rate by Rice's formula |
+
+The shaper is fitted to SH_OUT of the three events with the model's own CSA as its input, since
+the model's step leaves out the first 50 ns of CSA_OUT (its rise and ringing). The least counted
+pulse gives the charge that the channel counts from, and the comparator's pole is chosen so that
+the model counts from the same charge. The same command then runs the channel (model_chain) and the
+model on one list of 16 events: the ten 2 fC events at 100 kHz, events of 0.85 and 1.2 times the
+model's threshold, events of 0.8 and 1.25 times the model's threshold 1.5 us after a 2 fC event, in
+its undershoot, 0.5 fC 3 us after one and 1 fC 2 us after one. The model alone then takes 20000
+Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| Model pulse width against the transistors, worst (%) | 10 | 5.95 | 7.54 | 15.0 | 9.38 | missed at slow_hot |
+| Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
+| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.40 | 7.21 | 7.72 | 5.83 | met |
+| Charge counted from (fC), channel and model | | 0.228, 0.230 | 0.252, 0.254 | 0.256, 0.258 | 0.208, 0.210 | printed |
+| Noise at the comparator input (mV rms), `.noise` | | 5.70 | 4.52 | 5.26 | 7.57 | printed |
+| Noise counts (1/s), Rice's formula on the static threshold | | 2.6e-6 | 1.1e-13 | 9.4e-10 | 0.30 | printed |
+
+Each column is one run of `signoff sim signoff/channel.toml model --corner C` of this revision,
+which took 3.5 to 5 minutes on one core of a loaded machine. The worst width is that of a small
+pulse near its threshold or on the tail of a 2 fC event. At slow_hot the tail of 2 fC lasts
+longest (0.81 nA against 11.6 fF), so the 0.5 fC event 3 us later still starts in the undershoot
+and is counted only 290 ns long. The model's pulse rises 26 ns late and falls 18 ns early, so it
+is 15 % short. The late rise comes from the comparator's pole, which starts from the depth of the
+undershoot, while the transistors' first stage (node A) moves little below some 100 mV under the
+rest level (a slow triangle at tt). The row stays open in signoff/pending. The 2 fC pulses agree
+within 1.2 % at every corner. Short noise excursions need more than the static threshold, so the
+noise count rate is an upper estimate.
+
+| Parameter | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Cf (fF) | 10.65 | 11.57 | 11.58 | 9.81 |
+| I_fb (nA) | 0.999 | 1.003 | 0.805 | 0.805 |
+| UT of the tail (mV) | 21.3 | 19.7 | 25.9 | 24.7 |
+| Return lost during the rise (ns) | -72.0 | -69.1 | -73.3 | -79.8 |
+| Follower gain | 0.998 | 0.998 | 0.998 | 0.998 |
+| Shaper gain, time constant (ns), extra pole (ns) | 7.77, 157.5, 36 | 7.67, 192.5, 33 | 7.66, 195, 40 | 8.14, 122.5, 45 |
+| Threshold, hysteresis (mV) | 43.3, 15.9 | 43.4, 16.5 | 45.2, 16.3 | 44.2, 12.4 |
+| Comparator pole (ns), rise delay (ns), fall delay (ns) | 85.8, 16.7, 61.2 | 87.8, 14.3, 64.7 | 99.2, 19.4, 66.6 | 88.3, 21.8, 61.2 |
+| Test charges (fC) | 0.517, 2.05 | 0.566, 2.23 | 0.565, 2.23 | 0.460, 1.85 |
+
+The return lost during the rise comes out negative at every corner: taken back to the event time
+along MP2's law, CSA_OUT from 100 to 300 ns after a small event is some 15 % larger per femtocoulomb
+than after 2 fC, and a negative loss is the one parameter that gives both. The test charges are
+those that give the model the measured test steps. They differ from the self-test bench's figures,
+which compare the deepest point of each step with that of a 2 fC event, ringing included.
 
 ## Ports
 
@@ -100,15 +174,16 @@ in `SIGNOFF OPEN`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
 | layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
-| benches/ | ngspice decks, one a bench, the detector's bench model and the pulse measurement script |
+| benches/ | ngspice decks, one a bench, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
+| model/ | channel_model.sv, the real-number model of the channel |
 | signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
-| tests/ | tests of the pulse measurement script, their input cases, and the planted faults (faults/) |
+| tests/ | tests of the pulse and model measurement scripts, their input cases, and the planted faults (faults/) |
 | doc/ | the design review, the notes on design failures, the crossing runs and the layout picture |
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic, Netgen and `signoff`, the sign-off tool
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, KLayout, Magic, Netgen and `signoff`, the sign-off tool
 of this project's machines. `signoff` is required: it runs every bench at every corner and holds each
 figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
@@ -117,6 +192,7 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 |---|---|
 | `make layout` | draws the csa into build/layout/csa.gds (`make layout-png` also renders doc/csa_layout.png) |
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
+| `make model CORNER=tt` | the model bench at one corner: block runs, then the model against the channel on the same events |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
 | `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
