@@ -68,6 +68,10 @@ def mean(time, wave, start, end):
 
 
 def value_at(time, wave, at):
+    # a sample time summed from steps may pass the last sample by a rounding error
+    slack = 1e-9 * (time[-1] - time[0])
+    if time[-1] < at <= time[-1] + slack:
+        at = time[-1]
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{at:g} s lies outside the waveform ({time[0]:g} to {time[-1]:g} s)")
     for index in range(1, len(time)):

@@ -308,6 +308,16 @@ class Windows(unittest.TestCase):
         self.assertAlmostEqual(modelfit.slope(time, wave, 2e-7, 8e-7), -1e5, delta=1)
         self.assertAlmostEqual(modelfit.mean(time, wave, 0.0, 2e-8), 0.999, places=9)
 
+    def test_resample(self):
+        time = [0.0, 1e-8, 3e-8]
+        wave = [0.0, 1.0, 0.0]
+        samples = modelfit.resample(time, wave, 0.0, 3e-8, 0.5e-8)
+        for got, expected in zip(samples, [0.0, 0.5, 1.0, 0.75, 0.5, 0.25, 0.0]):
+            self.assertAlmostEqual(got, expected, places=12)
+        self.assertEqual(len(samples), 7)
+        with self.assertRaises(MeasureError):
+            modelfit.resample(time, wave, 0.0, 4e-8, 1e-8)
+
     def test_empty_window_fails(self):
         time = [k * 1e-8 for k in range(101)]
         with self.assertRaises(MeasureError):
