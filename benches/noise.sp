@@ -44,19 +44,21 @@ set rppd_ratio = "$&ratio"
 option klu
 tran 2n 6u
 meas tran v_bg find v(xch.xbias.vbg) at=3u
+meas tran por_rest max v(xch.por) from=0 to=3u
 meas tran baseline avg v(xch.sh_out) from=2u to=3u
 meas tran peak max v(xch.sh_out) from=3u to=5u
 let electrons = 0.2e-15/1.602177e-19
 let gain_uv_per_e = 1e6*(peak - baseline)/electrons
 let shaper_noise_uv = 1e6*$shaper_noise
 let enc = shaper_noise_uv/gain_uv_per_e
-if (v_bg ge 1.1) & (v_bg le 1.3)
+* a failed operating point falls back to a transient one, which can leave POR up
+if (v_bg ge 1.1) & (v_bg le 1.3) & (por_rest lt 0.3)
   echo "shaper_noise_uv = $&shaper_noise_uv"
   echo "gain_uv_per_e = $&gain_uv_per_e"
   echo "enc_e = $&enc"
   echo "rppd_noise_ratio = $rppd_ratio"
 else
-  echo "noise: V_BG outside 1.1 to 1.3 V, no figure"
+  echo "noise: V_BG outside 1.1 to 1.3 V or POR up at rest, no figure"
 end
 
 .endc

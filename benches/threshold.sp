@@ -63,6 +63,12 @@ set bandgap_ok = 0
 if (v_bg ge 1.1) & (v_bg le 1.3)
   set bandgap_ok = 1
 end
+
+* a failed operating point falls back to a transient one, which can leave POR up
+let por = v(xch.por)
+if por > 0.3
+  set bandgap_ok = 0
+end
 option sparse
 noise v(xch.sh_out, xch.vth) Iref dec 10 100 1g
 let margin = $fired_peak/onoise_total
@@ -70,7 +76,7 @@ let threshold = $high
 let vth_mv = $vth_mv
 
 if $bandgap_ok < 1
-  echo "threshold: V_BG outside 1.1 to 1.3 V; no threshold printed"
+  echo "threshold: V_BG outside 1.1 to 1.3 V or POR up at rest; no threshold printed"
 else
   if $top_seen < 1
     echo "threshold: no halving fired, the threshold lies at or above 0.35 fC; no threshold printed"
