@@ -186,6 +186,16 @@ def extract(bench):
     sh_rest = modelfit.mean(time, channel_sh, LARGE_AT - 0.5e-6, LARGE_AT)
     threshold_mv = 1000 * (rise_trip - sh_rest)
 
+    # Node A of the first stage sits near its rail at rest, so an undershoot moves it little. A DC
+    # sweep of the comparator gives how far below rest the model's comparator may go.
+    vref_sh = shaper_run["vref_sh_v"]
+    bench.spice("model_rail", {"vref_sh": f"{vref_sh:.6f}", "sweep_low": f"{vref_sh - 0.2:.6f}",
+                               "sweep_high": f"{vref_sh + 0.1:.6f}"})
+    rail = read_waves(bench.path("model_rail.dat"), ["sh_out", "vref_sh", "hit", "a"], scale="v-sweep")
+    rail_input = [s - r for s, r in zip(rail["sh_out"], rail["vref_sh"])]
+    stage_depth_mv, stage_knee_mv = modelfit.rail_limit(rail_input, rail["a"], rail["hit"], bench.level,
+                                                        sh_rest, threshold_mv)
+
     shape = [(v - small_sh_rest) / (small_peak / 1000)
              for v in modelfit.resample(time, channel_sh, SMALL_AT, SMALL_AT + 1.5e-6, 5e-9)]
     base = shaper_run["vref_sh_v"] + sh_rest
@@ -207,7 +217,7 @@ def extract(bench):
     large_sh = [1000 * (v - sh_rest) for v in modelfit.resample(time, channel_sh, LARGE_AT, LARGE_AT + 2e-6, 1e-9)]
     rise_delay, fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
                                                         rise_trip, fall_trip, LARGE_AT)
-    lag = modelfit.rise_lag(large_sh, 1.0, comparator_tau_ns, threshold_mv)
+    lag = modelfit.rise_lag(large_sh, 1.0, comparator_tau_ns, threshold_mv, stage_depth_mv, stage_knee_mv)
     if 1e9 * rise_delay < lag:
         raise MeasureError(f"the comparator pole lags the 2 fC pulse by {lag:.1f} ns, HIT by {1e9 * rise_delay:.1f} ns")
 
@@ -223,6 +233,8 @@ def extract(bench):
         "threshold_mv": threshold_mv,
         "hysteresis_mv": 1000 * (rise_trip - fall_trip),
         "comparator_tau_ns": comparator_tau_ns,
+        "stage_depth_mv": stage_depth_mv,
+        "stage_knee_mv": stage_knee_mv,
         "rise_delay_ns": 1e9 * rise_delay - lag,
         "fall_delay_ns": 1e9 * fall_delay,
         "test_small_fc": modelfit.charge_for_step(test_small_mv, cf_ff, rise_loss_ns, tail_mv, tail_ns),

@@ -280,12 +280,46 @@ def comparator_delays(time, input_wave, hit, level, rise_trip, fall_trip, after)
     return rise_delay, fall_delay
 
 
-def comparator_input(samples, tau_ns, step_ns):
+def rail_limit(sweep, node, hit, level, rest, threshold, span=0.1):
+    """Depth (mV) and knee (mV) of the comparator's first stage below the rest level, from a rising
+    DC sweep of its input (V) with node A (V) and HIT.
+
+    A is mapped linearly onto the input so that it reads 0 at rest and the threshold where HIT
+    rises. Below rest A falls towards its rail as A_low + (A_rest - A_low) exp(x / knee), so the
+    mapped level never goes deeper than the depth; the knee is taken from A at span below rest."""
+    if len(sweep) < 3 or not len(sweep) == len(node) == len(hit):
+        raise MeasureError("the rail sweep needs equal series of at least three points")
+    if not sweep[0] <= rest - span:
+        raise MeasureError(f"the rail sweep starts above {1000 * span:g} mV under the rest level")
+    trip = next((k for k in range(1, len(hit)) if hit[k - 1] < level <= hit[k]), None)
+    if trip is None:
+        raise MeasureError("HIT does not rise in the rail sweep")
+    if not sweep[trip] > rest:
+        raise MeasureError("HIT rises below the rest level in the rail sweep")
+    low, at_rest, deep = node[0], value_at(sweep, node, rest), value_at(sweep, node, rest - span)
+    top = node[trip - 1]
+    if not low < deep < at_rest < top:
+        raise MeasureError(f"node A does not rise through the rail sweep ({low:g}, {deep:g}, {at_rest:g}, {top:g} V)")
+    depth = threshold * (at_rest - low) / (top - at_rest)
+    knee = 1000 * span / math.log((at_rest - low) / (deep - low))
+    return depth, knee
+
+
+def stage_level(sample, depth=None, knee=None):
+    """The input as the comparator's first stage sees it: unchanged above rest, limited to the
+    depth below it."""
+    if depth is None or sample >= 0:
+        return sample
+    return depth * math.expm1(sample / knee)
+
+
+def comparator_input(samples, tau_ns, step_ns, depth=None, knee=None):
     """The model comparator's view of evenly spaced samples: a one-pole low-pass while they rise above
-    it, the samples themselves once they fall below it."""
+    it, the samples themselves once they fall below it, each limited below rest by stage_level."""
     decay = math.exp(-step_ns / tau_ns)
-    state, result = samples[0], [samples[0]]
-    for before, after in zip(samples, samples[1:]):
+    levels = [stage_level(v, depth, knee) for v in samples]
+    state, result = levels[0], [levels[0]]
+    for before, after in zip(levels, levels[1:]):
         held = 0.5 * (before + after)
         state = min(held + (state - held) * decay, after)
         result.append(state)
@@ -322,9 +356,9 @@ def crossing_index(samples, level, rising, start=0):
     raise MeasureError(f"the samples never pass {level:g} {'upwards' if rising else 'downwards'}")
 
 
-def rise_lag(samples, step_ns, tau_ns, level):
+def rise_lag(samples, step_ns, tau_ns, level, depth=None, knee=None):
     """How much later (ns) the comparator's view of the samples passes level upwards than they do."""
-    sensed = comparator_input(samples, tau_ns, step_ns)
+    sensed = comparator_input(samples, tau_ns, step_ns, depth, knee)
     return step_ns * (crossing_index(sensed, level, True) - crossing_index(samples, level, True))
 
 

@@ -19,7 +19,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path, names):
+def read_waves(path, names, scale="time"):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -29,7 +29,7 @@ def read_waves(path, names):
         raise MeasureError(f"{path} holds no waveform")
     header = [word.lower() for word in lines[0]]
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         matches = [i for i, word in enumerate(header) if word in (name, f"v({name})") or word.endswith(f".{name})")]
         if len(matches) != 1:
             raise MeasureError(f"{path} has no single column for {name} (header: {' '.join(header)})")
@@ -46,9 +46,9 @@ def read_waves(path, names):
             if not math.isfinite(value):
                 raise MeasureError(f"{path} line {number}: {name} is not finite")
             waves[name].append(value)
-    time = waves["time"]
+    time = waves[scale]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return waves
 
 

@@ -19,6 +19,8 @@ module channel_model #(
     parameter real threshold_mv      = 43.32,  // rising trip above the shaper's rest level
     parameter real hysteresis_mv     = 15.87,  // falling trip lies this far below
     parameter real comparator_tau_ns = 85.83,  // pole on rising inputs, so short pulses need more
+    parameter real stage_depth_mv    = 8.57,   // node A at its rail, as an input below rest
+    parameter real stage_knee_mv     = 58.0,   // node A's e-fold below rest
     parameter real rise_delay_ns     = 16.65,  // what the pole leaves of the rise delay
     parameter real fall_delay_ns     = 61.19,
     parameter real test_small_fc     = 0.5166,
@@ -64,6 +66,12 @@ module channel_model #(
         return tail_voltage_mv * $ln(1.0 + ($exp(start_mv / tail_voltage_mv) - 1.0) * tail_decay);
     endfunction
 
+    // First stage below rest: node A nears its rail, so an undershoot reaches the pole only down
+    // to stage_depth_mv. The rest level and everything above it pass unchanged.
+    function automatic real stage_level(input real level_mv);
+        return level_mv < 0.0 ? stage_depth_mv * ($exp(level_mv / stage_knee_mv) - 1.0) : level_mv;
+    endfunction
+
     function automatic bit quiet(input real level_mv);
         return level_mv < 1e-3 && level_mv > -1e-3;
     endfunction
@@ -80,7 +88,7 @@ module channel_model #(
     localparam real rise_tail_decay = $exp(-rise_loss_ns / tail_ns);
     localparam real test_return_share = 1.0 - $exp(-step_ns / (1000.0 * test_return_us));
 
-    real returned_fc, csa_before, held_mv, pole_before, highpass_mv, shaper_before, sensed_before, fraction;
+    real base_mv, returned_fc, csa_before, held_mv, pole_before, highpass_mv, shaper_before, sensed_before, fraction;
 
     // A delay shorter than the step would fall before the step that found the crossing, so
     // it is taken as zero there.
@@ -101,11 +109,16 @@ module channel_model #(
         #(step_ns);
 
         // CSA: new charge less the return during its rise, then MP2 over the step
+        // The rise loss acts on the new charge alone. On a level that is already returning at
+        // constant current it would otherwise add the whole return over rise_loss_ns to the step.
         csa_before = csa_mv;
         returned_fc = returning_fc * test_return_share;
         returning_fc -= returned_fc;
-        if (arriving_fc != 0.0)
-            csa_mv = csa_return(csa_mv + 1000.0 * arriving_fc / feedback_cap_ff, rise_tail_decay);
+        if (arriving_fc != 0.0) begin
+            base_mv = csa_mv > 0.0 ? csa_mv : 0.0;
+            csa_mv += csa_return(base_mv + 1000.0 * arriving_fc / feedback_cap_ff, rise_tail_decay)
+                - csa_return(base_mv, rise_tail_decay);
+        end
         arriving_fc = 0.0;
         csa_mv = csa_return(csa_mv - 1000.0 * returned_fc / feedback_cap_ff, step_tail_decay);
 
@@ -121,10 +134,10 @@ module channel_model #(
 
         // comparator: a pole on rising inputs, the crossing time inside the step, then its delay
         sensed_before = sensed_mv;
-        held_mv = 0.5 * (shaper_before + shaper_mv);
+        held_mv = stage_level(0.5 * (shaper_before + shaper_mv));
         sensed_mv = held_mv + (sensed_mv - held_mv) * comparator_decay;
-        if (sensed_mv > shaper_mv)
-            sensed_mv = shaper_mv;
+        if (sensed_mv > stage_level(shaper_mv))
+            sensed_mv = stage_level(shaper_mv);
         if (!high && sensed_mv > threshold_mv) begin
             high = 1'b1;
             fraction = (threshold_mv - sensed_before) / (sensed_mv - sensed_before);

@@ -7,7 +7,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import modelfit  # noqa: E402
-from pulses import MeasureError  # noqa: E402
+from pulses import MeasureError, read_waves  # noqa: E402
 
 # a return of 0.1 mV/ns with a 25 mV tail, so tau_tail = 250 ns
 TAIL_MV, TAIL_NS = 25.0, 250.0
@@ -197,6 +197,73 @@ class Comparator(unittest.TestCase):
         time, wave, _ = self.triangle()
         with self.assertRaises(MeasureError):
             modelfit.trip_points(time, wave, [0.0] * len(time), 0.6)
+
+
+class Rail(unittest.TestCase):
+    # node A: 0.05 V rail, 0.2 V at rest (x = -1 mV), e-fold of 40 mV below rest, then straight up
+    # to 0.9 V where HIT rises 45 mV above rest
+    LOW, REST_A, TOP, KNEE, REST, THRESHOLD = 0.05, 0.2, 0.9, 0.040, -0.001, 45.0
+
+    def sweep(self, start=-0.25):
+        sweep = [start + 0.0005 * k for k in range(int(round((0.1 - start) / 0.0005)) + 1)]
+        node, hit = [], []
+        for x in sweep:
+            if x < self.REST:
+                node.append(self.LOW + (self.REST_A - self.LOW) * math.exp((x - self.REST) / self.KNEE))
+            elif x < self.REST + self.THRESHOLD / 1000:
+                node.append(self.REST_A + (self.TOP - self.REST_A) * (x - self.REST) / (self.THRESHOLD / 1000))
+            else:
+                node.append(1.4)
+            hit.append(1.2 if x >= self.REST + self.THRESHOLD / 1000 else 0.0)
+        return sweep, node, hit
+
+    def test_depth_and_knee(self):
+        sweep, node, hit = self.sweep()
+        depth, knee = modelfit.rail_limit(sweep, node, hit, 0.6, self.REST, self.THRESHOLD)
+        # A climbs 0.7 V from rest to the trip and can fall 0.15 V
+        self.assertAlmostEqual(depth, 45.0 * 0.15 / 0.7, delta=0.2)
+        self.assertAlmostEqual(knee, 40.0, delta=0.5)
+
+    def test_a_swept_rail_fails(self):
+        sweep, node, hit = self.sweep()
+        with self.assertRaises(MeasureError):
+            modelfit.rail_limit(sweep, node, [0.0] * len(hit), 0.6, self.REST, self.THRESHOLD)
+        with self.assertRaises(MeasureError):
+            modelfit.rail_limit(sweep, node[::-1], hit, 0.6, self.REST, self.THRESHOLD)
+        shallow = self.sweep(-0.05)
+        with self.assertRaises(MeasureError):
+            modelfit.rail_limit(*shallow, 0.6, self.REST, self.THRESHOLD)
+        with self.assertRaises(MeasureError):
+            modelfit.rail_limit(sweep[:2], node[:2], hit[:2], 0.6, self.REST, self.THRESHOLD)
+
+    def test_stage_level(self):
+        self.assertEqual(modelfit.stage_level(30.0, 8.0, 50.0), 30.0)
+        self.assertEqual(modelfit.stage_level(-30.0), -30.0)
+        self.assertAlmostEqual(modelfit.stage_level(-50.0, 8.0, 50.0), -8.0 * (1 - 1 / math.e), places=9)
+        self.assertGreater(modelfit.stage_level(-1000.0, 8.0, 50.0), -8.0)
+
+    def test_undershoot_stops_at_the_depth(self):
+        samples = [0.0, -40.0, -100.0, -100.0, -60.0, 0.0, 60.0, 60.0, 60.0]
+        plain = modelfit.comparator_input(samples, 80.0, 10.0)
+        limited = modelfit.comparator_input(samples, 80.0, 10.0, 8.0, 50.0)
+        self.assertEqual(min(plain), -100.0)
+        self.assertGreater(min(limited), -8.0)
+        # from a shallower start the pole is higher at every later sample
+        self.assertTrue(all(b > a for a, b in zip(plain[5:], limited[5:])))
+        pulse = [0.0, 20.0, 50.0, 60.0, 40.0, 10.0]
+        self.assertEqual(modelfit.comparator_input(pulse, 80.0, 10.0, 8.0, 50.0),
+                         modelfit.comparator_input(pulse, 80.0, 10.0))
+
+    def test_sweep_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rail.dat")
+            with open(path, "w") as handle:
+                handle.write(" v-sweep v(xcmp.a) v(hit)\n 0.8 0.01 0\n 0.9 0.05 0\n 1.0 1.3 1.1\n")
+            waves = read_waves(path, ["a", "hit"], scale="v-sweep")
+            self.assertEqual(waves["v-sweep"], [0.8, 0.9, 1.0])
+            self.assertEqual(waves["a"], [0.01, 0.05, 1.3])
+            with self.assertRaises(MeasureError):
+                read_waves(path, ["a", "hit"])
 
 
 class Compare(unittest.TestCase):
