@@ -217,6 +217,16 @@ def extract(bench):
     large_sh = [1000 * (v - sh_rest) for v in modelfit.resample(time, channel_sh, LARGE_AT, LARGE_AT + 2e-6, 1e-9)]
     rise_delay, fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
                                                         rise_trip, fall_trip, LARGE_AT)
+
+    # The fall delay depends on how fast SH_OUT falls, so it is taken at the 2 fC and the small
+    # event's slopes and carried between them as d0 + k / sqrt(slope).
+    _, small_fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
+                                                     rise_trip, fall_trip, SMALL_AT)
+    slopes = []
+    for at in (LARGE_AT, SMALL_AT):
+        fall = [f for r, f in pulses(time, waves["hit"], bench.level) if r > at][0]
+        slopes.append(1000 * modelfit.falling_slope(time, channel_sh, fall_trip, fall))
+    fall_base_ns, fall_slope_ns = modelfit.fall_law(slopes, [1e9 * fall_delay, 1e9 * small_fall_delay])
     lag = modelfit.rise_lag(large_sh, 1.0, comparator_tau_ns, threshold_mv, stage_depth_mv, stage_knee_mv)
     if 1e9 * rise_delay < lag:
         raise MeasureError(f"the comparator pole lags the 2 fC pulse by {lag:.1f} ns, HIT by {1e9 * rise_delay:.1f} ns")
@@ -236,7 +246,8 @@ def extract(bench):
         "stage_depth_mv": stage_depth_mv,
         "stage_knee_mv": stage_knee_mv,
         "rise_delay_ns": 1e9 * rise_delay - lag,
-        "fall_delay_ns": 1e9 * fall_delay,
+        "fall_delay_ns": fall_base_ns,
+        "fall_slope_ns": fall_slope_ns,
         "test_small_fc": modelfit.charge_for_step(test_small_mv, cf_ff, rise_loss_ns, tail_mv, tail_ns),
         "test_large_fc": modelfit.charge_for_step(test_large_mv, cf_ff, rise_loss_ns, tail_mv, tail_ns),
         "step_ns": STEP_NS,
@@ -250,6 +261,9 @@ def extract(bench):
     bench.figure("counted_fc", counted_fc)
     bench.figure("comparator_rise_delay_ns", 1e9 * rise_delay)
     bench.figure("comparator_fall_delay_ns", 1e9 * fall_delay)
+    bench.figure("comparator_small_fall_delay_ns", 1e9 * small_fall_delay)
+    bench.figure("falling_slope_2fc_mv_per_ns", slopes[0])
+    bench.figure("falling_slope_small_mv_per_ns", slopes[1])
     bench.figure("small_sh_peak_mv", small_peak)
     bench.figure("small_sh_peak_error_pct", 100 * (model_peak / small_peak - 1))
     for label in ("small", "large"):

@@ -269,6 +269,26 @@ def last_crossing(time, wave, level, before, rising):
     return found
 
 
+def falling_slope(time, wave, level, before, span=10e-9):
+    """Rate (units per ns) at which the wave falls through level at its last downward pass before `before`."""
+    when = last_crossing(time, wave, level, before, False)
+    rate = 1e-9 * (value_at(time, wave, when - span) - value_at(time, wave, when + span)) / (2 * span)
+    if rate <= 0:
+        raise MeasureError(f"the wave does not fall through {level:g} at {when:g} s")
+    return rate
+
+
+def fall_law(slopes, delays):
+    """Delay d0 (ns) and coefficient k of fall delays d0 + k / sqrt(slope) through two (slope, delay) points.
+
+    An integrating first stage whose current grows with the overdrive takes longer on a slower ramp."""
+    (s1, d1), (s2, d2) = zip(slopes, delays)
+    if min(s1, s2) <= 0 or abs(s1 - s2) < 0.1 * max(s1, s2):
+        raise MeasureError(f"the falling slopes ({s1:g}, {s2:g}) are too close or not positive")
+    k = (d2 - d1) / (1 / math.sqrt(s2) - 1 / math.sqrt(s1))
+    return d1 - k / math.sqrt(s1), k
+
+
 def comparator_delays(time, input_wave, hit, level, rise_trip, fall_trip, after):
     """Rise and fall delays of the first HIT pulse after `after`, from its input's trip crossings."""
     found = [(rise, fall) for rise, fall in pulses(time, hit, level) if rise > after]

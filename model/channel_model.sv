@@ -4,8 +4,9 @@
 // from the block runs of benches/model.py. The CSA step returns through MP2 as I_fb (1 - exp(-V/UT)),
 // which gives both the constant-current return of large events and the resistive tail of small ones.
 // The follower, one extra pole and a CR-RC of equal time constants make SH_OUT, undershoot included,
-// and a comparator with a pole on rising inputs, hysteresis and two delays makes HIT. States advance
-// in fixed steps by exact exponential updates, and the model sleeps while the channel is at rest.
+// and a comparator with a pole on rising inputs, a floor below rest, hysteresis and two delays makes
+// HIT. States advance in fixed steps by exact exponential updates, and the model sleeps while the
+// channel is at rest.
 module channel_model #(
     // tt values with the extracted csa: signoff sim signoff/channel.toml model --corner tt
     parameter real feedback_cap_ff   = 10.65,  // Cf
@@ -19,10 +20,11 @@ module channel_model #(
     parameter real threshold_mv      = 43.32,  // rising trip above the shaper's rest level
     parameter real hysteresis_mv     = 15.87,  // falling trip lies this far below
     parameter real comparator_tau_ns = 85.83,  // pole on rising inputs, so short pulses need more
-    parameter real stage_depth_mv    = 8.57,   // node A at its rail, as an input below rest
-    parameter real stage_knee_mv     = 58.0,   // node A's e-fold below rest
-    parameter real rise_delay_ns     = 16.65,  // what the pole leaves of the rise delay
-    parameter real fall_delay_ns     = 61.19,
+    parameter real stage_depth_mv    = 10.41,  // node A at its rail, as an input below rest
+    parameter real stage_knee_mv     = 52.07,  // node A's e-fold below rest
+    parameter real rise_delay_ns     = 17.00,  // what the pole leaves of the rise delay
+    parameter real fall_delay_ns     = 57.73,  // d0 of d0 + k / sqrt(falling slope in mV/ns)
+    parameter real fall_slope_ns     = 2.876,  // k
     parameter real test_small_fc     = 0.5166,
     parameter real test_large_fc     = 2.048,
     // slow return of the test charge, the selftest design's 5.5 to 6.9 us, not extracted
@@ -145,7 +147,8 @@ module channel_model #(
         end else if (high && sensed_mv < threshold_mv - hysteresis_mv) begin
             high = 1'b0;
             fraction = (threshold_mv - hysteresis_mv - sensed_before) / (sensed_mv - sensed_before);
-            hit <= #(later(fall_delay_ns - (1.0 - fraction) * step_ns)) 1'b0;
+            hit <= #(later(fall_delay_ns + fall_slope_ns / $sqrt((sensed_before - sensed_mv) / step_ns)
+                           - (1.0 - fraction) * step_ns)) 1'b0;
         end
     end
 

@@ -198,6 +198,26 @@ class Comparator(unittest.TestCase):
         with self.assertRaises(MeasureError):
             modelfit.trip_points(time, wave, [0.0] * len(time), 0.6)
 
+    def test_falling_slope(self):
+        # falls 80 mV in 8 us on the triangle, 0.01 mV/ns
+        time, wave, _ = self.triangle()
+        self.assertAlmostEqual(modelfit.falling_slope(time, wave, 0.015, 16e-6), 1e-5, delta=1e-8)
+        with self.assertRaises(MeasureError):
+            modelfit.falling_slope(time, wave, 0.015, 8e-6)
+
+    def test_fall_law(self):
+        # 60 ns plus 8 ns at 1 mV/ns, so 76 ns at 0.25 mV/ns, in either order
+        for slopes, delays in (([1.0, 0.25], [68.0, 76.0]), ([0.25, 1.0], [76.0, 68.0])):
+            base, coefficient = modelfit.fall_law(slopes, delays)
+            self.assertAlmostEqual(base, 60.0, places=9)
+            self.assertAlmostEqual(coefficient, 8.0, places=9)
+        # a shorter delay on the slower slope gives a negative coefficient
+        self.assertLess(modelfit.fall_law([1.0, 0.25], [68.0, 60.0])[1], 0)
+        with self.assertRaises(MeasureError):
+            modelfit.fall_law([0.5, 0.52], [68.0, 70.0])
+        with self.assertRaises(MeasureError):
+            modelfit.fall_law([0.5, -0.2], [68.0, 70.0])
+
 
 class Rail(unittest.TestCase):
     # node A: 0.05 V rail, 0.2 V at rest (x = -1 mV), e-fold of 40 mV below rest, then straight up

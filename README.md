@@ -85,11 +85,13 @@ model/channel_model.sv is a real-number SystemVerilog model of the channel for I
 channel's TEST_SMALL, TEST_LARGE and HIT as test_small, test_large and hit, and a task
 `detector_event(charge_fc)` for a detector event at the current time. The CSA step of Q/Cf returns
 through MP2 as I_fb (1 - exp(-V/UT)), which is both the constant-current return of large events and
-the resistive tail of small ones. The follower's gain, one extra pole and a CR-RC of equal time
-constants make SH_OUT, undershoot included. The comparator has the static trip point and the
-hysteresis of the transistors, a pole on rising inputs, because a short pulse must rise well above
-the static trip point to be counted, and a rise and a fall delay. A rising test line injects its
-test charge, and a falling one returns it with a 6 us time constant. The states advance in 10 ns
+the resistive tail of small ones. The loss during the rise acts on the new charge alone, so an
+event that arrives while the CSA still returns at constant current adds Q/Cf, as on the transistors.
+The follower's gain, one extra pole and a CR-RC of equal time constants make SH_OUT, undershoot
+included. The comparator has the static trip point and the hysteresis of the transistors, a pole on
+rising inputs, because a short pulse must rise well above the static trip point to be counted, a
+floor under the rest level, a rise delay and a fall delay that grows as SH_OUT falls more slowly.
+A rising test line injects its test charge, and a falling one returns it with a 6 us time constant. The states advance in 10 ns
 steps by exact exponential updates, and the model sleeps while the channel is at rest, so 100 ms of
 2 fC events at 100 kHz take about 25 s. Its defaults are the tt values below.
 
@@ -103,37 +105,68 @@ outside 1.1 to 1.3 V.
 | model_selftest | channel with TEST_LARGE raised: the large test charge |
 | model_shaper | follower and shaper from a stepped CSA_OUT: follower gain, and step fits of the shaper as extra figures |
 | model_comparator | comparator from a slow triangle on SH_OUT: rising and falling trip points |
+| model_rail | comparator from a DC sweep of SH_OUT, 200 mV under VREF_SH up through the trip: node A, for the floor |
 | model_pulse | comparator: the least pulse of the small event's shape that it counts, by bisection |
 | model_noise | `.noise` at the comparator input, for a noise count rate by Rice's formula |
 
 The shaper is fitted to SH_OUT of the three events with the model's own CSA as its input, since
 the model's step leaves out the first 50 ns of CSA_OUT (its rise and ringing). The least counted
 pulse gives the charge that the channel counts from, and the comparator's pole is chosen so that
-the model counts from the same charge. The same command then runs the channel (model_chain) and the
-model on one list of 16 events: the ten 2 fC events at 100 kHz, events of 0.85 and 1.2 times the
+the model counts from the same charge.
+
+Node A of the comparator's first stage sits near ground at rest (0.15 to 0.19 V in model_rail)
+and must climb to about 0.9 V before HIT rises, so an undershoot can pull it only a fifth of its
+way to the trip further down. We map A linearly onto the input, 0 at rest and the threshold at the
+trip, and the pole sees an input x below rest as depth (exp(x/knee) - 1). The depth is A's drop
+from rest to the bottom of the sweep on that scale, and the knee is A's e-fold voltage over the
+100 mV under rest. Above rest the input passes unchanged, so the pole and the rise delay are found
+as before. The fall delay is measured on the 2 fC and on the 0.3 fC pulse of model_csa, whose
+SH_OUT falls through the falling trip point at 0.5 to 0.7 and at 0.2 to 0.35 mV/ns, and the model
+carries it between them as d0 + k / sqrt(slope), as for a first stage that discharges A with a
+current growing with the overdrive. At fast_hot k is negative because a small pulse leaves A less far above
+the trip, which outweighs its slower slope.
+
+The same command then runs the channel (model_chain) and the model on one list of 16 events: the ten 2 fC events at 100 kHz, events of 0.85 and 1.2 times the
 model's threshold, events of 0.8 and 1.25 times the model's threshold 1.5 us after a 2 fC event, in
 its undershoot, 0.5 fC 3 us after one and 1 fC 2 us after one. The model alone then takes 20000
 Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Model pulse width against the transistors, worst (%) | 10 | 5.95 | 7.54 | 15.0 | 9.38 | missed at slow_hot |
+| Model pulse width against the transistors, worst (%) | 10 | 4.75 | 4.78 | 11.7 | 4.43 | missed at slow_hot |
 | Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
-| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.40 | 7.21 | 7.72 | 5.83 | met |
+| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.42 | 7.19 | 7.69 | 5.80 | met |
 | Charge counted from (fC), channel and model | | 0.228, 0.230 | 0.252, 0.254 | 0.256, 0.258 | 0.208, 0.210 | printed |
 | Noise at the comparator input (mV rms), `.noise` | | 5.70 | 4.52 | 5.26 | 7.57 | printed |
 | Noise counts (1/s), Rice's formula on the static threshold | | 2.6e-6 | 1.1e-13 | 9.4e-10 | 0.30 | printed |
 
 Each column is one run of `signoff sim signoff/channel.toml model --corner C` of this revision,
-which took 3.5 to 5 minutes on one core of a loaded machine. The worst width is that of a small
-pulse near its threshold or on the tail of a 2 fC event. At slow_hot the tail of 2 fC lasts
-longest (0.81 nA against 11.6 fF), so the 0.5 fC event 3 us later still starts in the undershoot
-and is counted only 290 ns long. The model's pulse rises 26 ns late and falls 18 ns early, so it
-is 15 % short. The late rise comes from the comparator's pole, which starts from the depth of the
-undershoot, while the transistors' first stage (node A) moves little below some 100 mV under the
-rest level (a slow triangle at tt). The row stays open in signoff/pending. The 2 fC pulses agree
-within 1.2 % at every corner. Short noise excursions need more than the static threshold, so the
-noise count rate is an upper estimate.
+which took 3.5 to 4.5 minutes on one core of a loaded machine. The worst width is that of a small
+pulse near its threshold or on the tail of a 2 fC event, and the 2 fC pulses agree within 1.5 % at
+every corner. At slow_hot the tail of 2 fC lasts longest (0.81 nA against 11.6 fF), so the 0.5 fC
+event 3 us later starts 47 mV down in the undershoot and the transistors count it for 290 ns. The
+model's pulse rises 10 ns late and falls 24 ns early, so it is 11.7 % short. Most of the early fall
+is in SH_OUT itself. With SH_OUT saved in a rerun of model_chain, the transistors' pulse falls
+through the falling trip point 20 ns later than the model's shaper output and rises through the
+threshold 7 ns earlier, so even with the transistors' own comparator delays the model's pulse
+would be about 9 % short. The isolated event of 1.2 times the threshold is 7.3 % short there, 21 ns
+on its fall, of which 12 ns are in SH_OUT. The row therefore stays open in signoff/pending, and its
+remaining error lies in the shape of small SH_OUT pulses rather than in the comparator. Short
+noise excursions need more than the static threshold, so the noise count rate is an upper
+estimate.
+
+Two changes were run at every corner against 15.0 % at slow_hot for the earlier model. The table
+gives the worst width error (%), and the count difference was 0 in every run.
+
+| Change | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Loss during the rise on the new charge alone, and the floor from node A | 4.98 | 5.50 | 12.20 | 6.71 |
+| The same, and the fall delay against the falling slope (this revision) | 4.75 | 4.78 | 11.72 | 4.43 |
+
+The loss during the rise matters for events on the constant-current return. At fast_hot a 0.59 fC
+event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.9 mV, while the
+earlier model added 66 mV, and that larger step had hidden part of the comparator's late rise in the
+undershoot.
 
 | Parameter | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -144,7 +177,9 @@ noise count rate is an upper estimate.
 | Follower gain | 0.998 | 0.998 | 0.998 | 0.998 |
 | Shaper gain, time constant (ns), extra pole (ns) | 7.77, 157.5, 36 | 7.67, 192.5, 33 | 7.66, 195, 40 | 8.14, 122.5, 45 |
 | Threshold, hysteresis (mV) | 43.3, 15.9 | 43.4, 16.5 | 45.2, 16.3 | 44.2, 12.4 |
-| Comparator pole (ns), rise delay (ns), fall delay (ns) | 85.8, 16.7, 61.2 | 87.8, 14.3, 64.7 | 99.2, 19.4, 66.6 | 88.3, 21.8, 61.2 |
+| Comparator pole (ns), rise delay (ns) | 85.8, 17.0 | 87.8, 14.7 | 99.2, 19.6 | 88.3, 22.1 |
+| Floor under rest, depth and knee (mV) | 10.4, 52.1 | 7.25, 49.1 | 9.75, 58.7 | 10.2, 56.9 |
+| Fall delay d0 (ns) and k (ns times sqrt(mV/ns)) | 57.7, 2.88 | 55.9, 6.89 | 62.7, 2.79 | 69.1, -6.65 |
 | Test charges (fC) | 0.517, 2.05 | 0.566, 2.23 | 0.565, 2.23 | 0.460, 1.85 |
 
 The return lost during the rise comes out negative at every corner: taken back to the event time
