@@ -262,3 +262,32 @@ this revision. The fix needs a new csa layout: a reset switch strong enough to k
 the OTA's unity-gain frequency, or a reset that returns IN and CSA_OUT to VCOM apart
 (``signoff sim`` of the startup deck to 60 us at tt with POR, VFB, CSA_OUT, IN and VCOM saved,
 extracted csa).
+
+Model: pulse width of a small event in the undershoot at slow_hot
+-----------------------------------------------------------------
+The model bench's worst pulse at slow_hot is a 0.5 fC event 3 us after a 2 fC event. It still
+starts in the undershoot, and the transistors count it for only 290 ns, so a few tens of
+nanoseconds decide the row. The first model gave 15.0 % there against the 10 % limit (5.95 to
+9.38 % at the other corners), because its comparator was a pole that started from the full depth
+of the undershoot, while the transistors' first stage (node A) moves only about a fifth as far.
+Four attempts are recorded, each from single runs of ``signoff sim signoff/channel.toml model
+--corner C`` with the extracted csa:
+
+1. An exponential first stage in the comparator: tt went to 12.6 %, reverted.
+2. A floor on the comparator's state: slow_hot moved little and fast_hot broke, reverted. A later
+   run showed why: the CSA's fitted loss during the rise (negative at every corner) was applied to
+   the whole CSA level rather than the new charge, which made a small step in the undershoot 10 %
+   too large at fast_hot and hid the comparator's late rise there.
+3. The rise loss applied to the new charge alone, and the comparator's input floored below rest at
+   a level taken from a DC sweep of node A at each corner (``model_rail``): 4.98, 5.50, 12.20 and
+   6.71 % at tt, slow_cold, slow_hot and fast_hot.
+4. Attempt 3 with a fall delay that follows the slope of SH_OUT, fitted to the 2 fC and 0.3 fC
+   pulses of ``model_csa``: 4.75, 4.78, 11.72 and 4.43 %. This version is kept.
+
+The chain rerun at slow_hot with SH_OUT and node A saved splits the remaining error. The model's
+pulse rises about 3 ns late and falls about 24 ns early, and 20 ns of the early fall is in the
+model's SH_OUT, which falls through the release point earlier than the transistors' does. With a
+perfect comparator the model's pulse would still be 9.3 % short, so the rest lies in the shape of
+a small pulse on the undershoot (the CR-RC with one extra pole, and the CSA's tail), not in the
+comparator. The row stays open in signoff/pending with 11.7 %. Count agreement holds at every
+corner in every run.
