@@ -284,9 +284,9 @@ Four attempts are recorded, each from single runs of ``signoff sim signoff/chann
 4. Attempt 3 with a fall delay that follows the slope of SH_OUT, fitted to the 2 fC and 0.3 fC
    pulses of ``model_csa``: 4.75, 4.78, 11.72 and 4.43 %. This version is kept.
 
-The chain rerun at slow_hot with SH_OUT and node A saved splits the remaining error. The model's
-pulse rises about 3 ns late and falls about 24 ns early, and 20 ns of the early fall is in the
-model's SH_OUT, which falls through the release point earlier than the transistors' does. With a
+The chain rerun at slow_hot with SH_OUT and node A saved split the first model's error: its pulse
+rose about 23 ns late and fell about 24 ns early, and 20 ns of the early fall is in the model's
+SH_OUT, which falls through the release point earlier than the transistors' does. With a
 perfect comparator the model's pulse would still be 9.3 % short, so the rest lies in the shape of
 a small pulse on the undershoot (the CR-RC with one extra pole, and the CSA's tail), not in the
 comparator. The row stays open in signoff/pending with 11.7 %. Count agreement holds at every
