@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: chain sim unit layout layout-png signoff test pending crossings clean
+.PHONY: chain sim unit layout layout-png signoff test pending crossings datasheet clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain: layout
@@ -41,6 +41,19 @@ CROSSINGS = bandgap_loop csa_loop shaper_loop pair selftest_run threshold noise 
 CROSSINGS_CORES ?= 2
 crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSINGS) -j $(CROSSINGS_CORES) --out build/signoff/crossings
+
+# datasheet: the plot benches at the sign-off corners, then the plots in doc/; outside CI
+# The mismatch plot reads the threshold runs that `make signoff` leaves, and the pass probability
+# plot the table that the sequencer bench leaves there. DATASHEET_PLOTS picks some of the plots.
+DATASHEET_PLOTS ?=
+datasheet: layout build/venv/.matplotlib
+	signoff sim datasheet/datasheet.toml event width recovery -j 2 --out build/datasheet/benches
+	build/venv/bin/python datasheet/plots.py $(DATASHEET_PLOTS)
+
+build/venv/.matplotlib:
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install matplotlib
+	touch $@
 
 # CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
 test: unit pending signoff

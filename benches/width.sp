@@ -1,0 +1,40 @@
+width: comparator pulse against the charge of one event, 0.3 to 3 fC
+.include ../circuits/channel.spice
+.include detector.spice
+
+.param charge=2f
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF 1u
+
+* one event at 0.5 us; each charge is a run of its own from the operating point
+Xdet IN AVDD detector q={charge} t0=0.5u period=10u count=1
+Rsmall TEST_SMALL 0 100
+Rlarge TEST_LARGE 0 100
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
+
+.options method=gear reltol=1e-4
+.control
+save v(hit) v(xch.sh_out) v(xch.xbias.vbg)
+set wr_singlescale
+set wr_vecnames
+
+* the charge goes into each file as a column, so a file stands on its own
+foreach fc 0.3 0.4 0.5 0.75 1 1.5 2 2.5 3
+  let coulomb = $fc*1e-15
+  alterparam charge = $&coulomb
+  reset
+  tran 20n 4u
+  let charge_fc = 0*time + $fc
+  meas tran v_bg_low min v(xch.xbias.vbg) from=0 to=4u
+  meas tran v_bg_high max v(xch.xbias.vbg) from=0 to=4u
+  if (v_bg_low ge 1.1) & (v_bg_high le 1.3)
+    wrdata width_{$fc}.dat v(hit) v(xch.sh_out) charge_fc
+  else
+    echo "width: V_BG left 1.1 to 1.3 V at $fc fC ($&v_bg_low to $&v_bg_high V), no waves written"
+  end
+end
+meas tran v_bg find v(xch.xbias.vbg) at=4u
+.endc
+.end

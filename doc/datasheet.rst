@@ -1,0 +1,448 @@
+Datasheet
+=========
+
+timeshaped-beta-channel is one counting channel for a beta-decay true random number generator on
+IHP SG13G2. A reverse-biased PIN diode under a Ni-63 source collects 0.3 to 3 fC for each beta
+event, and the channel turns every event above its count threshold (about 0.23 fC at tt) into one
+pulse on HIT, a 1.2 V logic output, at up to 100 kevents/s. The chain is a charge-sensitive
+amplifier (CSA) whose feedback PMOS discharges Cf at a constant 1 nA, a source follower, a CR-RC
+shaper with an active integrator and a continuous-time comparator with hysteresis. The count
+threshold is set by an on-chip bandgap over a ratio of rppd resistors, and two logic inputs inject
+0.5 fC and 2 fC test charges. Every analog block uses the kit's sg13_hv devices from a 3.0 to 3.6 V
+supply, and the idle supply current is 164 uA at tt.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 54
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - AVDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - supply of the output stage and the test-line level shifters
+   * - VSS
+     - ground
+     - 0 V
+     - common ground of both supplies
+   * - IN
+     - input
+     - VCOM (about 1.2 V)
+     - detector anode; the cathode is biased at AVDD
+   * - IREF
+     - input
+     - about 0.65 V
+     - 1 uA reference current; it biases the blocks but does not set the threshold
+   * - TEST_SMALL
+     - input
+     - DVDD logic
+     - high injects 0.5 fC into IN
+   * - TEST_LARGE
+     - input
+     - DVDD logic
+     - high injects 2 fC into IN
+   * - HIT
+     - output
+     - DVDD logic
+     - one pulse for each event above threshold; low while AVDD is off
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Range
+   * - AVDD
+     - 3.0 to 3.6 V
+   * - DVDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference current into IREF
+     - 1 uA
+   * - Detector capacitance
+     - 1 pF
+   * - Detector leakage
+     - at most 200 pA at 70 C, halving every 8 C
+   * - Event charge
+     - 0.3 to 3 fC
+   * - Event rate
+     - up to 100 kevents/s on average
+   * - HIT load
+     - 20 fF
+
+The range ends at 70 C because the detector leakage flows through the feedback PMOS and eats into
+its 1 nA. The start-up benches apply DVDD before the AVDD ramp, and no other order was run. Every
+figure below is held at four sign-off corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - AVDD (V)
+     - DVDD (V)
+     - Temperature (C)
+     - Passives and HBT
+   * - tt
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0
+     - 1.08
+     - 0
+     - wcs
+   * - slow_hot
+     - ss
+     - 3.0
+     - 1.08
+     - 70
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.6
+     - 1.32
+     - 70
+     - bcs
+
+The block benches were also run at four crossings of these ranges (doc/crossings.rst).
+
+Results
+-------
+
+All figures come from ngspice with the csa extracted from its drawn layout and every other block
+as a schematic with estimated wire loads, unless a row says otherwise. Unmarked cells come from
+the clean-clone CI run of revision daa1c9c (``bash .ci/run``, which runs ``signoff run`` on
+signoff/channel.toml). That run was stopped before it reached several rows, so cells marked (s)
+come instead from a single-corner run of the same revision, ``signoff sim signoff/channel.toml
+BENCH --corner CORNER``, and cells marked "not run" have no figure of this revision yet. The
+start-up row comes from such single runs of the present startup deck. ENC is a ``.noise``
+estimate, since ngspice transients carry no device noise. Rows with mismatch use fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 20
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Status
+   * - 2 fC events counted once, of ten at 100 kHz (chain)
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - met
+   * - Pulse width for 2 fC, us (chain)
+     - 0.4 to 1.5
+     - 0.62
+     - 0.70
+     - 0.75
+     - 0.55
+     - met
+   * - CSA step for 2 fC, mV (chain)
+     - spread 15 %
+     - 213.2
+     - 201.3
+     - 198.1
+     - 221.5
+     - met, spread 7.1 %
+   * - CSA loop phase margin, deg (csa_loop)
+     - 55
+     - 65.0
+     - 62.9
+     - 62.9
+     - 66.9
+     - met
+   * - Shaper loop phase margin, deg (shaper_loop)
+     - 55
+     - 72.8
+     - 73.4
+     - 76.4
+     - 68.3
+     - met
+   * - Bandgap loop phase margin, deg (bandgap_loop)
+     - 55
+     - 68.5 (s)
+     - 66.8 (s)
+     - 70.9 (s)
+     - 70.7 (s)
+     - met
+   * - V_BG, V
+     - 1.1 to 1.3
+     - 1.201
+     - 1.198
+     - 1.199
+     - 1.203
+     - met
+   * - Start-up from a 10 us ramp, event counted and no stray pulse (startup)
+     - 1
+     - 1 (s)
+     - 1 (s)
+     - 1 (s)
+     - 1 (s)
+     - met
+   * - Threshold, mean plus 3 sigma, fC (threshold, 30 samples)
+     - 0.3
+     - 0.242
+     - 0.267 (s)
+     - not run
+     - 0.220 (s, 8 samples)
+     - met where run
+   * - Threshold mismatch sigma, fC (threshold)
+     - 0.05
+     - 0.0039
+     - 0.0046 (s)
+     - not run
+     - 0.0034 (s, 8 samples)
+     - met where run
+   * - Threshold over noise, mean less 3 sigma (threshold)
+     - 5.5
+     - 9.08
+     - 11.02 (s)
+     - not run
+     - 7.32 (s, 8 samples)
+     - met where run
+   * - ENC, e rms (noise)
+     - 300, stretch 200
+     - 152.8
+     - not held
+     - 157.4
+     - not held
+     - met, stretch met
+   * - Idle supply current, AVDD and DVDD, uA (idle)
+     - 200
+     - 163.6
+     - not held
+     - not held
+     - not held
+     - met
+   * - Self-test hits on rising edges, 0.5 fC and 2 fC (selftest_run)
+     - 1 each
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - met
+   * - Self-test hits after falling edges (selftest_run)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - Self-test charge, small step, fC (selftest_run)
+     - 0.375 to 0.625
+     - 0.49
+     - 0.50
+     - 0.51
+     - 0.47
+     - met
+   * - Self-test charge, large step, fC (selftest_run)
+     - 1.5 to 2.5
+     - 1.76
+     - 1.86
+     - 1.89
+     - 1.68
+     - met
+   * - 2 fC, then 0.5 fC 3 us later, both counted (pair)
+     - 2
+     - 2 (s)
+     - 2 (s)
+     - 2 (s)
+     - 2 (s)
+     - met
+   * - Pulse width for 2 fC over 10 mismatch samples, us (chain)
+     - 0.4 to 1.5
+     - 0.604 to 0.637 (s)
+     - not held
+     - not held
+     - not held
+     - met
+
+"Not held" marks a corner at which the specification does not hold that row. The model, the
+self-test sequencer and its flow are not built yet, so their rows (model agreement, count loss,
+sequencer bench and timing) have no figure here.
+
+Main curves
+-----------
+
+The curves below come from the datasheet's own plot benches. ``make datasheet`` runs them with
+``signoff sim datasheet/datasheet.toml event width recovery -j 2 --out build/datasheet/benches``
+and then draws them with ``datasheet/plots.py``. Like the results, they simulate the csa extracted and the
+other blocks as schematics, on the nominal die. The event and width benches reproduce the chain's
+CSA step and pulse width for 2 fC at every corner to the digits of the table above.
+
+.. figure:: event.png
+
+   One 2 fC event at each corner, from the event bench of ``make datasheet`` (extracted csa,
+   other blocks schematic). CSA_OUT falls by Q/Cf and returns at the constant feedback current,
+   so its ramp takes about 2 us. SH_OUT peaks 0.45 to 0.55 V above VREF_SH and then undershoots
+   it by 80 to 120 mV for about 2 us, while VTH sits 40 mV above VREF_SH at every corner.
+
+.. figure:: width.png
+
+   HIT pulse width against event charge at each corner, one run per charge from rest, from the
+   width bench of ``make datasheet`` (extracted csa, other blocks schematic). A 0.3 fC event
+   gives 0.22 to 0.27 us.
+
+.. figure:: recovery.png
+
+   Count threshold of a second event against its delay after a 2 fC event at tt, bisected to
+   2 aC, from the recovery bench of ``make datasheet`` (extracted csa, other blocks schematic,
+   nominal die). The dashed line is the same bench with no first event.
+
+The spread of the threshold over mismatch is drawn by ``datasheet/plots.py mismatch`` from the
+``spec/values.csv`` that ``make signoff`` leaves, as the mean and 3 sigma of 30 samples at each
+corner. No complete sign-off run of this revision has left that file yet, so the plot is not
+here. The threshold rows of the results table give the same figures where they were run.
+
+The undershoot explains the recovery curve. While SH_OUT sits below VREF_SH, a second event must
+first lift it back before it can reach VTH. At tt the threshold is 0.64 fC for the first 1.5 us
+after a 2 fC event, falls below 0.3 fC near 2.8 us and is back at its value at rest (0.230 fC)
+by 4 us. For example, a 0.3 fC event 2.5 us after a 2 fC event is not counted, while the 0.5 fC
+event of the pair bench, 3 us after, is. The count loss of the channel's model (not built yet)
+is meant to include such losses.
+
+Layout
+------
+
+The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and measures 152.1 um
+by 130.6 um. MP3A, MP2 and MP3B are common-centroid, the 25:1 mirror is a common-centroid array
+around MN2, and the input pair is cross-coupled. ``signoff run signoff/csa.toml`` finds no DRC
+error and an LVS match (run on a clean clone of revision daa1c9c). The other blocks exist as
+schematics only.
+
+.. figure:: csa_layout.png
+
+   The drawn csa, rendered by ``make layout-png`` from the GDS that ``make layout`` writes.
+
+Self-test
+---------
+
+A 20 fF cap_cmim has its top plate on IN. Raising TEST_SMALL or TEST_LARGE steps its bottom plate
+(INJ) up by 25 mV or 100 mV through a transmission gate from taps of an rppd divider, which
+injects 0.5 fC or 2 fC. The divider carries V_BG / R_SET from the bias block, so the step is a
+ratio of rppd times V_BG and the charge follows the cmim capacitance alone, like Cf. When the line
+falls, INJ returns to its rest level through a slow path with a time constant of about 6 us, so
+the charge leaves IN as a current of about 0.1 nA and no pulse follows. Each rising edge must give
+exactly one hit and each falling edge none.
+
+The Ni-63 source cannot be switched off, so a real event that falls inside one of the windows in
+which the sequencer watches HIT is a false count. With counted events arriving at random at a
+rate R, and T the total time of those windows, a good channel passes one sequence with
+probability exp(-R T). The sequencer is planned with about 55 us of windows, which gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source activity (events/s)
+     - 0
+     - 1 k
+     - 10 k
+     - 100 k
+   * - Pass probability, exp(-R T) with T = 55 us
+     - 1
+     - 0.95
+     - 0.58
+     - 0.004
+
+These are arithmetic, not a run. Self-test is therefore meant for production and for a shielded
+channel. The plot of the pass probability from the sequencer bench, with and without background
+events, is drawn by ``datasheet/plots.py pass_probability`` from the table that the bench leaves,
+and is not in this document yet because that bench is not built.
+
+Changes from the 0.18 um, 5 V original
+--------------------------------------
+
+The channel ports the beta ray sensor of "A Study on the Design of a Beta Ray Sensor for True
+Random Number Generators" (J. Korea Academia-Industrial cooperation Society, 2019). That design
+replaced the gate-biased PMOS feedback of a CSA by a current-biased one, and we keep that idea.
+Its figures below come from the paper's Section 2 and Tables 1 to 4, and ours from this project's
+circuits and the results above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Item
+     - Original
+     - This design
+     - Why
+   * - Process and supply
+     - 0.18 um CMOS, 5 V, simulated at 4.5 to 5.5 V and -40 to 85 C (Tables 1 to 4); the
+       detector cathode at 5 V (Section 2)
+     - IHP SG13G2 sg13_hv devices, AVDD 3.0 to 3.6 V, 0 to 70 C; HIT on a 1.2 V DVDD; the
+       cathode at AVDD
+     - sg13_hv are the kit's 3.3 V devices. Above 70 C the detector leakage becomes a large
+       share of the 1 nA feedback current.
+   * - Feedback capacitor
+     - not given in the paper
+     - Cf = 10 fF cap_cmim, so 2 fC gives a CSA step of about 200 mV
+     - cap_cmim moves by +-10 % with its corner, and the step spread is 7.1 % over the sign-off
+       corners.
+   * - Feedback current
+     - 125 nA through a 25:1 mirror gives 5 nA in the diode MP3; MP2 has the same width and five
+       times the length, for a discharge of about 1 nA (Section 2, Fig. 5 and 6)
+     - a 50 nA leg through a 25:1 mirror gives 2 nA in MP3, made of two units equal to MP2
+       (MP2:MP3 1:2), so I_fb is 1 nA
+     - The same 1 nA keeps a 2 fC event to 2 us of recovery. Equal units match by
+       construction, and MP3A, MP2 and MP3B are drawn common-centroid. The pulse width moves by
+       0.604 to 0.637 us over 10 mismatch samples.
+   * - Shaping
+     - differentiator and integrator after a voltage follower (Section 2, Fig. 1)
+     - source follower, then CR-RC with an active integrator, tau1 = tau2 = 150 ns, mid-band
+       gain 8
+     - The same structure. The time constants come from ratios of one rppd unit and cmim, so
+       the 2 fC pulse lasts 0.55 to 0.75 us.
+   * - Count threshold
+     - a threshold voltage VTHR at the comparator, whose source the paper does not describe
+     - VTH - VREF_SH = V_BG R_TH / R_SET, about 40 mV, from a bandgap of pnpMPA devices in the
+       bias block
+     - A threshold of I R moved with the rppd sheet while the gain moved with Cf, and the
+       first cut missed the window of 0.3 fC and 5.5 times the noise at fast_hot. Now only the
+       chain's gain moves the threshold (doc/design_review.rst, rows 2 and 9).
+   * - Reference current
+     - constant currents from an on-chip bandgap reference, 2.5 uA for the gate bias
+       (abstract, Section 2)
+     - 1 uA into IREF from outside
+     - The threshold and the test steps do not depend on IREF, so it need not be precise.
+   * - Self-test
+     - a test capacitor on the CSA input, pulsed from VTEST (Section 2, Fig. 2)
+     - 20 fF cap_cmim stepped by 25 mV or 100 mV from bandgap-referenced taps, on two DVDD
+       logic inputs, with a slow return
+     - A sequencer can run it on chip, and a fast falling step would count as a second event
+       (doc/design_review.rst, row 1).
+   * - CSA step (signal voltage)
+     - 205 to 303 mV over 45 corners; 66 to 320 mV with gate-biased feedback (Tables 3 and 1)
+     - 198.1 to 221.5 mV for 2 fC over the four sign-off corners
+     - The original's input charge is not given, so only the spread compares.
+   * - Comparator pulse width
+     - 0.579 to 1.247 us; with gate-biased feedback 0.161 to 2.29 us, and no pulse at 5.5 V
+       and 85 C (Tables 4 and 2)
+     - 0.55 to 0.75 us for 2 fC; 0.22 to 0.84 us over 0.3 to 3 fC
+     - The constant feedback current and the ratio-set shaper hold the width across corners.
+
+Note that the original was simulated at 45 combinations of process, supply and temperature and
+this design at four sign-off corners and four crossings, so the ranges are not a like-for-like
+comparison.

@@ -77,9 +77,11 @@ doc/crossings.rst.
 | Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
 
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
-`signoff run signoff/csa.toml`. The model, the sequencer and its flow, the datasheet and their
-planted faults are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends
-in `SIGNOFF OPEN`.
+`signoff run signoff/csa.toml`. The model, the sequencer and its flow and their planted faults
+are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends in
+`SIGNOFF OPEN`. doc/datasheet.rst describes the channel as a product. Its plots of the threshold
+over mismatch and of the self-test pass probability wait for a complete sign-off run and the
+sequencer bench.
 
 ## Ports
 
@@ -103,8 +105,9 @@ in `SIGNOFF OPEN`.
 | benches/ | ngspice decks, one a bench, the detector's bench model and the pulse measurement script |
 | signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
+| datasheet/ | the configuration of the datasheet's plot benches, run by `make datasheet`, not by CI, and plots.py, which draws the plots |
 | tests/ | tests of the pulse measurement script, their input cases, and the planted faults (faults/) |
-| doc/ | the design review, the notes on design failures, the crossing runs and the layout picture |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossing runs and the layout picture |
 
 ## Running it
 
@@ -119,6 +122,7 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
+| `make datasheet` | the plot benches at the sign-off corners, then the datasheet's plots in doc/ (matplotlib in build/venv) |
 | `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
 
 `.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen) and the kit, and calls
