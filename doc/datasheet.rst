@@ -421,7 +421,7 @@ circuits and the results above.
        bias block
      - A threshold of I R moved with the rppd sheet while the gain moved with Cf, and the
        first cut missed the window of 0.3 fC and 5.5 times the noise at fast_hot. Now only the
-       chain's gain moves the threshold (doc/design_review.rst, rows 2 and 9).
+       chain's gain moves the threshold (doc/failures.rst and row 12 of doc/design_review.rst).
    * - Reference current
      - constant currents from an on-chip bandgap reference, 2.5 uA for the gate bias
        (abstract, Section 2)
