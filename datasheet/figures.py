@@ -128,11 +128,13 @@ def read_recovery(folder):
 
 # Threshold over mismatch, from the sign-off run
 
-WHERE = re.compile(r"^(\w+), (sigma|3sigma) of (\d+) samples$")
+WHERE = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
 
 def read_threshold_statistics(path, corners=CORNERS):
-    """Mean, sigma and the 3 sigma bounds of the threshold and of its margin over the noise."""
+    """Mean, sigma and the 3 sigma bounds of the threshold and of its margin over the noise.
+
+    The sigma row runs at tt alone, so sigma comes from the window rows, which give mean -+ 3 sigma."""
     if not os.path.exists(path):
         raise DataError(f"{path} is missing; {SIGNOFF_RUN} leaves it with the threshold runs")
     try:
@@ -144,7 +146,7 @@ def read_threshold_statistics(path, corners=CORNERS):
         raise DataError(f"{path} has no row, where and value columns")
     found = {}
     for number, row in enumerate(rows, start=2):
-        if row["row"] not in ("threshold_sigma", "threshold_window_high", "threshold_window_low"):
+        if row["row"] not in ("threshold_window_high", "threshold_window_low"):
             continue
         match = WHERE.match(row["where"] or "")
         if not match:
@@ -153,23 +155,21 @@ def read_threshold_statistics(path, corners=CORNERS):
             value = float(row["value"])
         except (TypeError, ValueError):
             raise DataError(f"{path} line {number}: '{row['value']}' is not a number")
-        corner, _, samples = match.groups()
-        entry = found.setdefault(corner, {"samples": int(samples), "netlist": row.get("netlist", "")})
+        corner, samples = match.groups()
+        entry = found.setdefault(corner, {"samples": int(samples)})
         entry.setdefault(row["row"], []).append(value)
     statistics = {}
     for corner in corners:
         entry = found.get(corner)
         if entry is None:
             raise DataError(f"{path} holds no threshold rows at {corner}; {SIGNOFF_RUN} runs them")
-        sigma = entry.get("threshold_sigma", [])
         high = entry.get("threshold_window_high", [])
         low = entry.get("threshold_window_low", [])
-        if len(sigma) != 1 or len(high) != 2 or len(low) != 2:
+        if len(high) != 2 or len(low) != 2:
             raise DataError(f"{path}: the threshold rows at {corner} are incomplete")
         statistics[corner] = {
             "samples": entry["samples"],
-            "netlist": entry["netlist"],
-            "sigma_fc": sigma[0],
+            "sigma_fc": (max(high) - min(high)) / 6,
             "bounds_fc": (min(high), max(high)),
             "mean_fc": sum(high) / 2,
             "margin_bounds": (min(low), max(low)),

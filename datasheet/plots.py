@@ -109,7 +109,7 @@ def draw_mismatch(values, path):
         margin.errorbar(index, middle, yerr=[[middle - low], [high - middle]], marker="o", capsize=4,
                         color=COLORS[corner])
         print(f"mismatch {corner}: mean {entry['mean_fc']:.3f} fC, sigma {entry['sigma_fc']:.4f} fC, "
-              f"{entry['samples']} samples, {entry['netlist']}")
+              f"{entry['samples']} samples")
     charge.axhline(0.3, color="tab:red", linestyle=":", label="limit 0.3 fC")
     charge.set_ylabel("count threshold, mean and 3 sigma (fC)")
     charge.set_ylim(0, 0.35)

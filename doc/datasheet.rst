@@ -127,13 +127,13 @@ Results
 -------
 
 All figures come from ngspice with the csa extracted from its drawn layout and every other block
-as a schematic with estimated wire loads, unless a row says otherwise. Unmarked cells come from
-the clean-clone CI run of revision daa1c9c (``bash .ci/run``, which runs ``signoff run`` on
-signoff/channel.toml). That run was stopped before it reached several rows, so cells marked (s)
-come instead from a single-corner run of the same revision, ``signoff sim signoff/channel.toml
-BENCH --corner CORNER``, and cells marked "not run" have no figure of this revision yet. The
-start-up row comes from such single runs of the present startup deck. ENC is a ``.noise``
-estimate, since ngspice transients carry no device noise. Rows with mismatch use fixed seeds.
+as a schematic with estimated wire loads. They come from a clean-clone CI run of revision
+daa1c9c (``bash .ci/run``), whose ``signoff run signoff/channel.toml`` finished with every row
+that has a bench met and the rest pending. V_BG comes from the event bench of ``make
+datasheet``. ENC is a ``.noise`` estimate, since ngspice transients carry no device noise. Rows
+with mismatch use fixed seeds. The sigma row is held at tt alone, so the cells marked (b) give
+the sigma that the window rows' mean and 3 sigma imply. "Not held" marks a corner at which the
+specification does not hold that row.
 
 .. list-table::
    :header-rows: 1
@@ -183,12 +183,12 @@ estimate, since ngspice transients carry no device noise. Rows with mismatch use
      - met
    * - Bandgap loop phase margin, deg (bandgap_loop)
      - 55
-     - 68.5 (s)
-     - 66.8 (s)
-     - 70.9 (s)
-     - 70.7 (s)
+     - 68.5
+     - 66.8
+     - 70.9
+     - 70.7
      - met
-   * - V_BG, V
+   * - V_BG, V (event, make datasheet)
      - 1.1 to 1.3
      - 1.201
      - 1.198
@@ -197,32 +197,32 @@ estimate, since ngspice transients carry no device noise. Rows with mismatch use
      - met
    * - Start-up from a 10 us ramp, event counted and no stray pulse (startup)
      - 1
-     - 1 (s)
-     - 1 (s)
-     - 1 (s)
-     - 1 (s)
+     - 1
+     - 1
+     - 1
+     - 1
      - met
    * - Threshold, mean plus 3 sigma, fC (threshold, 30 samples)
      - 0.3
      - 0.242
-     - 0.267 (s)
-     - not run
-     - 0.220 (s, 8 samples)
-     - met where run
-   * - Threshold mismatch sigma, fC (threshold)
+     - 0.267
+     - 0.261
+     - 0.219
+     - met
+   * - Threshold mismatch sigma, fC (threshold, 30 samples)
      - 0.05
      - 0.0039
-     - 0.0046 (s)
-     - not run
-     - 0.0034 (s, 8 samples)
-     - met where run
-   * - Threshold over noise, mean less 3 sigma (threshold)
+     - 0.0046 (b)
+     - 0.0043 (b)
+     - 0.0035 (b)
+     - met
+   * - Threshold over noise, mean less 3 sigma (threshold, 30 samples)
      - 5.5
      - 9.08
-     - 11.02 (s)
-     - not run
-     - 7.32 (s, 8 samples)
-     - met where run
+     - 11.02
+     - 9.50
+     - 7.24
+     - met
    * - ENC, e rms (noise)
      - 300, stretch 200
      - 152.8
@@ -230,6 +230,13 @@ estimate, since ngspice transients carry no device noise. Rows with mismatch use
      - 157.4
      - not held
      - met, stretch met
+   * - rppd thermal noise in .noise against 4kTR (noise)
+     - 0.9 to 1.1
+     - 1.000
+     - not held
+     - 1.000
+     - not held
+     - met
    * - Idle supply current, AVDD and DVDD, uA (idle)
      - 200
      - 163.6
@@ -244,7 +251,7 @@ estimate, since ngspice transients carry no device noise. Rows with mismatch use
      - 1, 1
      - 1, 1
      - met
-   * - Self-test hits after falling edges (selftest_run)
+   * - Self-test hits after falling edges and outside every window (selftest_run)
      - 0
      - 0
      - 0
@@ -267,22 +274,28 @@ estimate, since ngspice transients carry no device noise. Rows with mismatch use
      - met
    * - 2 fC, then 0.5 fC 3 us later, both counted (pair)
      - 2
-     - 2 (s)
-     - 2 (s)
-     - 2 (s)
-     - 2 (s)
+     - 2
+     - 2
+     - 2
+     - 2
      - met
+   * - Excursion of VREF_SH and of VTH - VREF_SH in the pair, mV (pair)
+     - none
+     - 1.7, 6.9
+     - 1.5, 6.4
+     - 1.5, 6.0
+     - 2.0, 7.2
+     - printed
    * - Pulse width for 2 fC over 10 mismatch samples, us (chain)
      - 0.4 to 1.5
-     - 0.604 to 0.637 (s)
+     - 0.604 to 0.637
      - not held
      - not held
      - not held
      - met
 
-"Not held" marks a corner at which the specification does not hold that row. The model, the
-self-test sequencer and its flow are not built yet, so their rows (model agreement, count loss,
-sequencer bench and timing) have no figure here.
+The model, the self-test sequencer and its flow are not built yet, so their rows (model
+agreement, count loss, sequencer bench and timing) have no figure here.
 
 Main curves
 -----------
@@ -312,10 +325,12 @@ CSA step and pulse width for 2 fC at every corner to the digits of the table abo
    2 aC, from the recovery bench of ``make datasheet`` (extracted csa, other blocks schematic,
    nominal die). The dashed line is the same bench with no first event.
 
-The spread of the threshold over mismatch is drawn by ``datasheet/plots.py mismatch`` from the
-``spec/values.csv`` that ``make signoff`` leaves, as the mean and 3 sigma of 30 samples at each
-corner. No complete sign-off run of this revision has left that file yet, so the plot is not
-here. The threshold rows of the results table give the same figures where they were run.
+.. figure:: threshold_mismatch.png
+
+   Count threshold and its margin over the noise at the comparator input, mean and 3 sigma over
+   30 mismatch samples at each corner (extracted csa, other blocks schematic). Drawn by
+   ``datasheet/plots.py mismatch`` from the ``spec/values.csv`` of the CI run above, which
+   ``make signoff`` leaves in build/signoff/channel.
 
 The undershoot explains the recovery curve. While SH_OUT sits below VREF_SH, a second event must
 first lift it back before it can reach VTH. At tt the threshold is 0.64 fC for the first 1.5 us

@@ -142,12 +142,17 @@ class Mismatch(unittest.TestCase):
         self.assertEqual(statistics["tt"]["bounds_fc"], (0.218, 0.242))
         self.assertEqual(statistics["slow_cold"]["bounds_fc"], (0.255, 0.285))
         self.assertEqual(statistics["slow_cold"]["margin_bounds"], (11.0, 12.0))
-        self.assertEqual(statistics["fast_hot"]["sigma_fc"], 0.003)
+        self.assertAlmostEqual(statistics["fast_hot"]["sigma_fc"], 0.003)
+        self.assertAlmostEqual(statistics["slow_hot"]["sigma_fc"], 0.006)
         self.assertEqual(statistics["slow_hot"]["samples"], 30)
 
     def test_missing_corner_fails(self):
         with self.assertRaisesRegex(DataError, "no threshold rows at fast_hot"):
             figures.read_threshold_statistics(os.path.join(CASES, "values_no_fast_hot.csv"))
+
+    def test_one_bound_missing_fails(self):
+        with self.assertRaisesRegex(DataError, "rows at tt are incomplete"):
+            figures.read_threshold_statistics(os.path.join(CASES, "values_one_bound.csv"))
 
     def test_garbled_value_fails(self):
         with self.assertRaisesRegex(DataError, "not a number"):

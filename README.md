@@ -79,9 +79,8 @@ doc/crossings.rst.
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
 `signoff run signoff/csa.toml`. The model, the sequencer and its flow and their planted faults
 are not built yet. Their rows stand in `signoff/pending`, so the channel's run ends in
-`SIGNOFF OPEN`. doc/datasheet.rst describes the channel as a product. Its plots of the threshold
-over mismatch and of the self-test pass probability wait for a complete sign-off run and the
-sequencer bench.
+`SIGNOFF OPEN`. doc/datasheet.rst describes the channel as a product. Its plot of the self-test
+pass probability waits for the sequencer bench.
 
 ## Ports
 
