@@ -302,9 +302,10 @@ Main curves
 
 The curves below come from the datasheet's own plot benches. ``make datasheet`` runs them with
 ``signoff sim datasheet/datasheet.toml event width recovery -j 2 --out build/datasheet/benches``
-and then draws them with ``datasheet/plots.py``. Like the results, they simulate the csa extracted and the
-other blocks as schematics, on the nominal die. The event and width benches reproduce the chain's
-CSA step and pulse width for 2 fC at every corner to the digits of the table above.
+and then draws them with ``datasheet/plots.py``. Like the results, they simulate the csa
+extracted and the other blocks as schematics, on the nominal die. The event and width benches
+reproduce the chain's CSA step and pulse width for 2 fC at every corner to the digits of the
+table above.
 
 .. figure:: event.png
 
