@@ -340,6 +340,63 @@ by 4 us. For example, a 0.3 fC event 2.5 us after a 2 fC event is not counted, w
 event of the pair bench, 3 us after, is. The count loss of the channel's model (not built yet)
 is meant to include such losses.
 
+``make datasheet`` runs the recovery bench at tt alone, because each corner takes 18 to 30
+minutes, and the tt column below is that run. The fast_hot column comes from ``signoff sim
+datasheet/datasheet.toml recovery --corner slow_cold,fast_hot -j 2 --out
+build/datasheet/recovery_extremes``, whose slow_cold run was stopped by the 30-minute time-out,
+and the slow_cold column from a second run at slow_cold alone (``signoff sim
+datasheet/datasheet.toml recovery --corner slow_cold -j 1 --out
+build/datasheet/recovery_slow_cold``), both with the same view. At every corner a 0.3 fC event
+is lost if it comes within about 3 us of a 2 fC event.
+
+.. list-table:: Count threshold (fC) against the delay after a 2 fC event
+   :header-rows: 1
+
+   * - Delay (us)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - no first event
+     - 0.230
+     - 0.254
+     - 0.209
+   * - 1
+     - 0.641
+     - 0.695
+     - 0.502
+   * - 1.5
+     - 0.635
+     - 0.734
+     - 0.496
+   * - 2
+     - 0.537
+     - 0.629
+     - 0.469
+   * - 2.5
+     - 0.355
+     - 0.424
+     - 0.395
+   * - 3
+     - 0.252
+     - 0.293
+     - 0.289
+   * - 4
+     - 0.227
+     - 0.250
+     - 0.211
+   * - 5
+     - 0.225
+     - 0.248
+     - 0.207
+   * - 6
+     - 0.225
+     - 0.248
+     - 0.207
+   * - 8
+     - 0.227
+     - 0.248
+     - 0.207
+
 Layout
 ------
 
