@@ -298,8 +298,9 @@ asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
 | model/ | channel_model.sv, the real-number model of the channel |
 | signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
+| datasheet/ | the configuration of the datasheet's plot benches, run by `make datasheet`, not by CI, and plots.py, which draws the plots |
 | tests/ | tests of the pulse and model measurement scripts, their input cases, and the planted faults (faults/) |
-| doc/ | the design review, the notes on design failures, the crossing runs and the layout picture |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossing runs and the layout picture |
 
 ## Running it
 
@@ -318,6 +319,7 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make sequencer` | the sequencer's Icarus bench and reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow, on two cores (FLOW_CORES) |
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
+| `make datasheet` | the plot benches at the sign-off corners, then the datasheet's plots in doc/ (matplotlib in build/venv) |
 | `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
 
 `.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen) and the kit, and calls
