@@ -179,11 +179,19 @@ def read_threshold_statistics(path, corners=CORNERS):
 
 # Self-test pass probability against source activity
 
-PASS_COLUMNS = ["rate_hz", "sequences", "passed", "pass_probability", "expected_probability"]
+# columns of the sequencer bench's pass_probability.csv, and the names they take here
+PASS_COLUMNS = {
+    "event_rate_kevents_per_s": "rate_kevents",
+    "sequences": "sequences",
+    "passes": "passed",
+    "pass_probability": "pass_probability",
+    "window_us": "window_us",
+    "poisson_pass_probability_at_event_rate": "expected_probability",
+}
 
 
 def read_pass_probability(path):
-    """Rows of the sequencer bench's self-test runs with background events, by rate."""
+    """Rows of the sequencer bench's self-test runs with background events, by the rate drawn."""
     if not os.path.exists(path):
         raise DataError(f"{path} is missing; the sequencer bench sequencer_sim leaves it in its run folder")
     try:
@@ -193,13 +201,13 @@ def read_pass_probability(path):
         raise DataError(f"cannot read {path}: {error}")
     if not rows:
         raise DataError(f"{path} holds no rows")
-    missing = [name for name in PASS_COLUMNS if name not in rows[0]]
+    missing = [column for column in PASS_COLUMNS if column not in rows[0]]
     if missing:
         raise DataError(f"{path} has no column {', '.join(missing)}")
     table = []
     for number, row in enumerate(rows, start=2):
         try:
-            values = {name: float(row[name]) for name in PASS_COLUMNS}
+            values = {name: float(row[column]) for column, name in PASS_COLUMNS.items()}
         except (TypeError, ValueError):
             raise DataError(f"{path} line {number} holds a field that is not a number")
         if not all(math.isfinite(value) for value in values.values()):
@@ -207,10 +215,13 @@ def read_pass_probability(path):
         sequences, passed = values["sequences"], values["passed"]
         if sequences < 1 or sequences != int(sequences) or passed != int(passed) or not 0 <= passed <= sequences:
             raise DataError(f"{path} line {number}: {passed:g} passed of {sequences:g} sequences")
-        if not (0 <= values["pass_probability"] <= 1 and 0 <= values["expected_probability"] <= 1):
+        if abs(values["pass_probability"] - passed / sequences) > 1e-3:
+            raise DataError(f"{path} line {number}: pass probability {values['pass_probability']:g} is not "
+                            f"{passed:g} of {sequences:g}")
+        if not 0 <= values["expected_probability"] <= 1:
             raise DataError(f"{path} line {number}: a probability lies outside 0 to 1")
-        if values["rate_hz"] < 0:
-            raise DataError(f"{path} line {number}: negative rate")
+        if values["rate_kevents"] < 0 or values["window_us"] <= 0:
+            raise DataError(f"{path} line {number}: negative rate or empty window")
         table.append(values)
-    table.sort(key=lambda values: values["rate_hz"])
+    table.sort(key=lambda values: values["rate_kevents"])
     return table

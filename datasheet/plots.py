@@ -2,6 +2,7 @@
 """Draws the datasheet's plots into doc/ from the plot benches and the sign-off run."""
 
 import argparse
+import math
 import os
 import sys
 import tomllib
@@ -126,15 +127,19 @@ def draw_mismatch(values, path):
 
 def draw_pass_probability(table_path, path):
     table = figures.read_pass_probability(table_path)
+    window_us = table[0]["window_us"]
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    rates = [row["rate_hz"] / 1000 for row in table]
-    axis.plot(rates, [row["expected_probability"] for row in table], color="gray", label="expected")
-    axis.plot(rates, [row["pass_probability"] for row in table], linestyle="none", marker="o", markersize=4,
-              color="black", label="sequencer bench")
+    top = 1.1 * table[-1]["rate_kevents"]
+    curve = [0.0] + [top * 10 ** (-3 * (1 - step / 200)) for step in range(201)]
+    axis.plot(curve, [math.exp(-rate * 1e3 * window_us * 1e-6) for rate in curve], color="gray",
+              label=f"exp(-r x {window_us:g} us)")
+    axis.plot([row["rate_kevents"] for row in table], [row["pass_probability"] for row in table],
+              linestyle="none", marker="o", markersize=4, color="black", label="sequencer bench")
     for row in table:
-        print(f"pass probability at {row['rate_hz']:g} Hz: {row['passed']:g} of {row['sequences']:g} "
-              f"({row['pass_probability']:.3f}, expected {row['expected_probability']:.3f})")
-    axis.set_xlabel("source activity (kevents/s)")
+        print(f"pass probability at {row['rate_kevents']:g} kevents/s: {row['passed']:g} of "
+              f"{row['sequences']:g} ({row['pass_probability']:.3f}, expected {row['expected_probability']:.3f})")
+    axis.set_xscale("symlog", linthresh=1)
+    axis.set_xlabel("source activity drawn (kevents/s)")
     axis.set_ylabel("self-test pass probability")
     axis.set_ylim(0, 1.05)
     axis.grid(alpha=0.3)

@@ -166,12 +166,12 @@ class Mismatch(unittest.TestCase):
 class PassProbability(unittest.TestCase):
     def test_known_answer_sorted_by_rate(self):
         table = figures.read_pass_probability(os.path.join(CASES, "pass_probability.csv"))
-        self.assertEqual([row["rate_hz"] for row in table], [0, 1000, 100000])
-        self.assertEqual(table[1]["passed"], 190)
-        self.assertAlmostEqual(table[2]["expected_probability"], 0.0041)
+        self.assertEqual([row["rate_kevents"] for row in table], [0, 0.555, 98.991])
+        self.assertEqual(table[1]["passed"], 285)
+        self.assertAlmostEqual(table[2]["expected_probability"], 5.022e-05)
 
     def test_missing_column_fails(self):
-        with self.assertRaisesRegex(DataError, "no column expected_probability"):
+        with self.assertRaisesRegex(DataError, "no column poisson_pass_probability_at_event_rate"):
             figures.read_pass_probability(os.path.join(CASES, "pass_probability_no_expected.csv"))
 
     def test_more_passed_than_run_fails(self):
