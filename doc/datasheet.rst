@@ -294,8 +294,7 @@ specification does not hold that row.
      - not held
      - met
 
-The model, the self-test sequencer and its flow are not built yet, so their rows (model
-agreement, count loss, sequencer bench and timing) have no figure here.
+MODEL_AND_SEQUENCER_ROWS
 
 Main curves
 -----------
@@ -337,8 +336,8 @@ The undershoot explains the recovery curve. While SH_OUT sits below VREF_SH, a s
 first lift it back before it can reach VTH. At tt the threshold is 0.64 fC for the first 1.5 us
 after a 2 fC event, falls below 0.3 fC near 2.8 us and is back at its value at rest (0.230 fC)
 by 4 us. For example, a 0.3 fC event 2.5 us after a 2 fC event is not counted, while the 0.5 fC
-event of the pair bench, 3 us after, is. The count loss of the channel's model (not built yet)
-is meant to include such losses.
+event of the pair bench, 3 us after, is. The channel model reproduces this undershoot, so its
+count loss under Poisson arrivals includes such losses (see Channel model below).
 
 ``make datasheet`` runs the recovery bench at tt alone, because each corner takes 18 to 30
 minutes, and the tt column below is that run. The fast_hot column comes from ``signoff sim
@@ -397,6 +396,28 @@ is lost if it comes within about 3 us of a 2 fC event.
      - 0.248
      - 0.207
 
+Channel model
+-------------
+
+model/channel_model.sv is a real-number SystemVerilog model of the channel for Icarus, with the
+ports TEST_SMALL, TEST_LARGE and HIT and a task for a detector event. The CSA step of Q/Cf returns
+through MP2 as I_fb (1 - exp(-V/UT)), which gives both the constant-current return of a large
+event and the resistive tail of a small one. A follower gain, one extra pole and a CR-RC of equal
+time constants make SH_OUT with its undershoot, and the comparator has the transistors' threshold,
+hysteresis and delays. The model bench (``signoff sim signoff/channel.toml model --corner C``)
+takes every parameter from short block runs at its corner, then runs the channel (extracted csa)
+and the model on the same 16 events: ten 2 fC events at 100 kHz, events just below and above the
+threshold, two near-threshold events in the undershoot 1.5 us after a 2 fC event, a 0.5 fC event
+3 us after one and a 1 fC event 2 us after one. README.md gives the parameters at each corner.
+
+MODEL_TABLE
+
+The model's count loss is that of the channel under Poisson arrivals of 2 fC events, and comes
+mostly from events that fall into the undershoot of the one before (see the recovery curve above).
+The noise count rate uses Rice's formula with the `.noise` figure at the comparator input and the
+static threshold. A short noise excursion needs more than the static threshold, so it is an upper
+estimate. It stays far below one count a second at every corner.
+
 Layout
 ------
 
@@ -421,29 +442,50 @@ falls, INJ returns to its rest level through a slow path with a time constant of
 the charge leaves IN as a current of about 0.1 nA and no pulse follows. Each rising edge must give
 exactly one hit and each falling edge none.
 
-The Ni-63 source cannot be switched off, so a real event that falls inside one of the windows in
-which the sequencer watches HIT is a false count. With counted events arriving at random at a
-rate R, and T the total time of those windows, a good channel passes one sequence with
-probability exp(-R T). The sequencer is planned with about 55 us of windows, which gives:
+The self-test sequencer (rtl/sequencer.sv, on DVDD from a 10 MHz clock) runs the test. After
+start it watches HIT for 20 us with both lines low, raises TEST_SMALL for 10 us and keeps watching
+for the 30 us in which INJ returns, and then does the same with TEST_LARGE. Each step must give
+exactly one hit within 2 us of its rising edge. A step without one sets miss, and every other hit
+from start to the end of the last quiet window sets false_count. done then rises with pass when
+neither flag is set.
+
+The Ni-63 source cannot be switched off, so a real event anywhere in those 100 us is a false
+count. With counted events arriving at random at a rate R, a good channel passes one sequence with
+probability exp(-R x 100 us). The sequencer bench runs 300 sequences at each of five rates of 2 fC
+background events with the channel model, and its measured pass probability follows that law:
+
+.. figure:: pass_probability.png
+
+   Self-test pass probability against the background rate that the seeded draw gave, from the
+   sequencer bench (``signoff sim signoff/channel.toml sequencer_sim``, the channel model at its
+   tt parameters in Icarus), against exp(-R x 100 us). Drawn by ``datasheet/plots.py
+   pass_probability`` from the bench's pass_probability.csv.
 
 .. list-table::
    :header-rows: 1
 
-   * - Source activity (events/s)
+   * - Background rate drawn (kevents/s)
+     - 0.55
+     - 2.62
+     - 9.05
+     - 29.3
+     - 99.0
+   * - Passes of 300 sequences
+     - 285
+     - 237
+     - 127
+     - 14
      - 0
-     - 1 k
-     - 10 k
-     - 100 k
-   * - Pass probability, exp(-R T) with T = 55 us
-     - 1
-     - 0.95
-     - 0.58
-     - 0.004
+   * - exp(-R x 100 us)
+     - 0.946
+     - 0.770
+     - 0.405
+     - 0.054
+     - 5.0e-5
 
-These are arithmetic, not a run. Self-test is therefore meant for production and for a shielded
-channel. The plot of the pass probability from the sequencer bench, with and without background
-events, is drawn by ``datasheet/plots.py pass_probability`` from the table that the bench leaves,
-and is not in this document yet because that bench is not built.
+At 100 kevents/s a clean pass is therefore about 5e-5, and self-test is meant for production and
+for a shielded channel. Note that the 100 us counts every window. A sequencer that ignored hits in
+the 8 us after each response window would watch 84 us, which changes the figure little.
 
 Changes from the 0.18 um, 5 V original
 --------------------------------------
