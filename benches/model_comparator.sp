@@ -5,12 +5,12 @@ model_comparator: trip points from a slow triangle on SH_OUT
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
 
 * from VREF_SH up by 80 mV and back at 5 mV/us, through 10 kOhm
 Vtriangle DRIVE 0 pwl(0 @vref_sh@ 1u @vref_sh@ 17u {@vref_sh@ + 0.08} 33u @vref_sh@)
 Rdrive DRIVE SH_OUT 10k
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR READY comparator
 Chit HIT 0 20f
 
 .options method=gear reltol=1e-4

@@ -5,12 +5,12 @@ model_rail: node A of the comparator against its input, swept up from far below 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
 
 * SH_OUT from 200 mV under VREF_SH to 100 mV over it; the sweep starts with HIT low and stays on that branch
 Vin DRIVE 0 @vref_sh@
 Rdrive DRIVE SH_OUT 10k
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR READY comparator
 Chit HIT 0 20f
 
 .options method=gear reltol=1e-4

@@ -5,14 +5,14 @@ model_shaper: follower and shaper from a stepped CSA_OUT, the comparator as load
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
 
 * CSA_OUT from its rest level, down 20 mV at 1 us and 180 mV more at 3 us, through 1 kOhm
 Vstep DRIVE 0 pwl(0 @csa_rest@ 1u @csa_rest@ 1.005u {@csa_rest@ - 0.02} 3u {@csa_rest@ - 0.02} 3.005u {@csa_rest@ - 0.2})
 Rdrive DRIVE CSA_OUT 1k
 Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
 Xsh AVDD 0 SF_OUT SH_OUT VREF_SH IB_SH shaper
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR READY comparator
 Chit HIT 0 20f
 
 .options method=gear reltol=1e-4

@@ -13,7 +13,7 @@ VDVDD DVDD 0 {dvdd}
 IREF AVDD IREF 1u
 
 * bias block, detector and csa with its loop closed, then the follower
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
 Xdet IN AVDD detector q=0 count=0
 Xcsa AVDD 0 IN IN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
 Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
@@ -29,7 +29,7 @@ Vbreak SH_AMP SH_OUT dc 0 ac 1
 Ibreak 0 SH_AMP dc 0 ac 0
 
 * comparator load
-Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR comparator
+Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR READY comparator
 CHIT HIT 0 20f
 
 .options method=gear reltol=1e-4

@@ -20,10 +20,20 @@ Chit HIT 0 20f
 * These decks stay on the sparse solver: with KLU the AVDD = 0 V operating point failed at slow_hot.
 .options method=gear reltol=1e-4 rshunt=1e11
 .control
-save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(avdd) v(xch.ready) v(xch.sh_out) v(xch.vth)
 tran 20n 220u
 set wr_singlescale
 set wr_vecnames
+
+* release of the power-on hold, and the chain's margin below VTH from there to the event
+meas tran release_s when v(xch.ready)=1 rise=1
+meas tran avdd_release_v find v(avdd) at=release_s
+let release_us = release_s*1e6
+print release_us
+let over_vth = v(xch.sh_out) - v(xch.vth)
+meas tran sh_over_vth_max max over_vth from=release_s to=200u
+let sh_margin_mv = -1000*sh_over_vth_max
+print sh_margin_mv
 
 * no waves, so no figures, unless the bandgap ran throughout
 meas tran v_bg_low min v(xch.xbias.vbg) from=50u to=220u

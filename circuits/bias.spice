@@ -1,5 +1,5 @@
 * bias currents and reference voltages
-.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR
+.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY
 
 * With AVDD at 0 V and DVDD up, the operating point of this block failed at the slow corners for
 * some orders of the lines below, so the startup decks add a 100 GOhm shunt on every node.
@@ -59,10 +59,16 @@ XMPORS POR IREF VSS VSS sg13_hv_nmos w=0.5u l=25u             ; 1/125 of the ref
 * decoupling
 XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 
+* power-on hold for HIT
+* READY rises once AVDD is above about 2.7 V, the bandgap and the IREF master both carry current,
+* and a settling time has passed. The ramp-timed POR misses supply ramps slower than about 35 us.
+Xready AVDD VSS PGATE BG_PGATE VBG ST_GATE READY bias_ready
+
 * wire load estimates
 CW1 IREF VSS 20f
 CW2 VCOM VSS 10f
 CW13 VCOM_GATE VSS 5f
+CW14 READY VSS 20f
 CW3 IB_CSA VSS 20f
 CW4 IB_SF VSS 20f
 CW5 IB_SH VSS 20f
@@ -220,3 +226,58 @@ CW2 VTH VSS 10f
 CW3 VREF_SH VSS 10f
 CW4 ST_GATE VSS 5f
 .ends bias_reference
+
+* supply level and bias detector with its settling timer
+.subckt bias_ready AVDD VSS PGATE BG_PGATE VBG ST_GATE READY
+
+* AVDD divider, SENSE = 4/9 AVDD, so it meets V_BG at 2.7 V
+* rhigh keeps the divider near 0.5 uA in 2 mm of resistor; only the ratio sets the trip point.
+XRTOP1 AVDD NDIV1 VSS rhigh w=0.5u l=225u                     ; 665 kOhm units
+XRTOP2 NDIV1 NDIV2 VSS rhigh w=0.5u l=225u
+XRTOP3 NDIV2 NDIV3 VSS rhigh w=0.5u l=225u
+XRTOP4 NDIV3 NDIV4 VSS rhigh w=0.5u l=225u
+XRTOP5 NDIV4 SENSE VSS rhigh w=0.5u l=225u
+XRBOT1 SENSE NDIV5 VSS rhigh w=0.5u l=225u
+XRBOT2 NDIV5 NDIV6 VSS rhigh w=0.5u l=225u
+XRBOT3 NDIV6 NDIV7 VSS rhigh w=0.5u l=225u
+XRBOT4 NDIV7 VSS VSS rhigh w=0.5u l=225u
+
+* level comparator against V_BG
+* The tail is a bandgap unit, so without bandgap current nothing pulls LOW down and the keeper
+* holds it high. LOW high clears the timer.
+XMTAIL TAIL BG_PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u        ; one bandgap unit, 1 uA
+XM1 MIRROR VBG TAIL TAIL sg13_hv_pmos w=20u l=4u ng=2         ; 80 um2, offset well under 1 % of V_BG
+XM2 LOW SENSE TAIL TAIL sg13_hv_pmos w=20u l=4u ng=2
+XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=2u l=8u             ; long loads for a low offset
+XM4 LOW MIRROR VSS VSS sg13_hv_nmos w=2u l=8u
+XMKEEP LOW PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u             ; one master unit, 50 nA against the 1 uA tail
+
+* bandgap current against the reference
+* Below about 1.8 V of AVDD the bandgap copies are starved, so VBG sits below SENSE and the level
+* comparator alone would release. BANDGAP_LOW stays high, and clears the timer, until a bandgap unit
+* sinks more than 0.8 uA from the IREF master.
+XMBGREF BANDGAP_LOW PGATE AVDD AVDD sg13_hv_pmos w=32u l=8u ng=16  ; sixteen master units, 0.8 uA
+XMBGCOPY BANDGAP_LOW ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u      ; one bandgap unit, 0.91 to 1.11 uA
+
+* settling timer
+* The IREF master charges CT, so without it the timer never runs.
+XMCHARGE TIMER PGATE AVDD AVDD sg13_hv_pmos w=2u l=16u        ; half a master unit, 25 nA
+XMCLEAR TIMER LOW VSS VSS sg13_hv_nmos w=1u l=1u              ; microamps against the 25 nA charge
+XMBGCLEAR TIMER BANDGAP_LOW VSS VSS sg13_hv_nmos w=1u l=1u
+XCT TIMER VSS cap_cmim w=36u l=36u                            ; 2 pF, some 110 us to the inverter
+
+* two inverters to the rails
+XMINP1 TIMERB TIMER AVDD AVDD sg13_hv_pmos w=1u l=4u          ; long, CT passes its trip point slowly
+XMINN1 TIMERB TIMER VSS VSS sg13_hv_nmos w=1u l=4u
+XMINP2 READY TIMERB AVDD AVDD sg13_hv_pmos w=2u l=0.5u        ; drives one gate in the comparator
+XMINN2 READY TIMERB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* wire load estimates
+CW1 SENSE VSS 10f
+CW2 TAIL VSS 5f
+CW3 MIRROR VSS 5f
+CW4 LOW VSS 5f
+CW5 TIMER VSS 5f
+CW6 TIMERB VSS 5f
+CW7 BANDGAP_LOW VSS 5f
+.ends bias_ready

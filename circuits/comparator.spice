@@ -1,6 +1,6 @@
 * threshold comparator with hysteresis below VTH
 
-.subckt comparator AVDD DVDD VSS SH_OUT VTH HIT IB_CMP POR
+.subckt comparator AVDD DVDD VSS SH_OUT VTH HIT IB_CMP POR READY
 XMB IB_CMP IB_CMP AVDD AVDD sg13_hv_pmos w=4u l=2u          ; 1 uA reference
 XM5 TAIL IB_CMP AVDD AVDD sg13_hv_pmos w=32u l=2u ng=8      ; 8 uA tail
 
@@ -40,7 +40,8 @@ XM6 X1 A S6 VSS sg13_hv_nmos w=1u l=2u                     ; small gate on A
 XMEN S6 EN S7 VSS sg13_hv_nmos w=4u l=0.5u
 * With no bias current NR is at VSS, so XMBP opens the pull-down whatever A does.
 XMBP S7 NR S8 VSS sg13_hv_nmos w=8u l=0.5u                  ; limits the pull-down to about 16 uA
-XMPR S8 PORB VSS VSS sg13_hv_nmos w=8u l=0.5u
+XMPR S8 PORB S9 VSS sg13_hv_nmos w=8u l=0.5u
+XMREADY S9 READY VSS VSS sg13_hv_nmos w=8u l=0.5u              ; power-on hold from bias, sized as XMPR
 
 * pull-ups on X1
 XM7 X1 IB_CMP AVDD AVDD sg13_hv_pmos w=12u l=2u ng=3        ; 3 uA

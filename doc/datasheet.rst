@@ -84,8 +84,14 @@ Operating conditions
      - 20 fF
 
 The range ends at 70 C because the detector leakage flows through the feedback PMOS and eats into
-its 1 nA. The start-up benches apply DVDD before the AVDD ramp, and no other order was run. Every
-figure below is held at four sign-off corners:
+its 1 nA.
+
+At power-up HIT stays low until AVDD has passed about 2.7 V and the bandgap carries its current,
+and then for a further 110 to 130 us. Events are counted from that point on, which in the
+startup, startup_slow and startup_ramp runs came 110 to 131 us after the ramp passed 2.7 V, for
+ramps of 10 us to 1 ms. The start-up benches apply DVDD
+before the AVDD ramp, and no other order was run. Every figure below is held at four sign-off
+corners:
 
 .. list-table::
    :header-rows: 1

@@ -154,11 +154,12 @@ reading the plan and the first cut's netlists and waveforms. These rows carry on
      - The POR is timed by the supply ramp and does not fire for ramps slower than about 35 us,
        so the Cf reset, the VCOM filter bypass and the comparator hold are missing there.
      - serious by case
-     - The slow ramps are run again with the bandgap in place. A level-based POR follows if a
-       stray pulse appears.
-     - ``make crossings``: rows ``startup_ramp`` at 100 us and 1 ms at every corner. Not yet
-       run on this revision, so the case is listed in ``signoff/pending``
-       (``doc/crossings.rst``).
+     - The slow ramps were run again with the bandgap in place and gave stray pulses at tt,
+       slow_cold and fast_hot. The bias block now holds the comparator until AVDD is above
+       about 2.7 V and the bandgap is up, and then for about 110 us more (READY).
+     - ``startup_slow`` at every corner (row ``startup_slow_ramp``, 100 us ramp) in CI, and
+       ``make crossings`` (row ``startup_ramp``, 100 us and 1 ms at every corner, recorded in
+       ``doc/crossings.rst``).
    * - 16
      - The bandgap meets the kit's HBT trap and has a zero-current state. npn13G2 carries a
        self-heating node that stalls at zero current or cold, and the zero-current state is a

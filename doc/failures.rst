@@ -291,3 +291,48 @@ perfect comparator the model's pulse would still be 9.3 % short, so the rest lie
 a small pulse on the undershoot (the CR-RC with one extra pole, and the CSA's tail), not in the
 comparator. The row stays open in signoff/pending with 11.7 %. Count agreement holds at every
 corner in every run.
+
+Channel: stray pulses from slow supply ramps
+--------------------------------------------
+The POR is lifted by the ramp through 0.2 pF against about 8 nA, so it never fires for ramps
+slower than about 35 us. With the bandgap and the csa's present sizes, ``make crossings`` found
+stray pulses on HIT while AVDD rose over 100 us at tt (63.6 to 68.1 us), slow_cold (one of 6.2 us)
+and fast_hot (two, from 44.9 us on), and over 1 ms at fast_hot (443.1 to 444.5 us). Each came
+while AVDD was between about 1.5 and 2.2 V, where only the POR could hold the comparator. That
+run had the extracted csa, and slow_hot did not run, because its operating point at AVDD = 0 V
+failed on the KLU solver that the deck used at the time.
+
+The bias block now makes READY, which holds the comparator's pull-down off until AVDD is above
+about 2.7 V (a divider against V_BG), the bandgap sinks more than 0.8 uA, and a 2 pF timer
+charged by 25 nA has run for about 110 us. The eight slow ramps then counted the event once with
+no stray pulse (doc/crossings.rst), and a new row, ``startup_slow_ramp``, holds a 100 us ramp at
+every corner in CI.
+
+Sequencer: first start lost after reset
+---------------------------------------
+The bench's first start came in the clock after rst_n rose, while the two-flop reset synchroniser
+still held the registers, so the sequencer never saw it. The bench now waits four clocks after the
+release. A start must follow the rise of rst_n by more than two clocks.
+
+Sequencer: bench gaps
+---------------------
+Two weaknesses of the first bench were found by cases added to it. A channel with 2.5 us HIT
+pulses, longer than the hit window, showed that the first cut counted the level rather than the
+rising edge. The reset test first ran only on the RTL, where a register without reset still starts
+at a defined value in Icarus, so it now runs on the Yosys gate netlist too, and its wait for the
+second reset is bounded so that a stuck sequencer fails rather than hangs.
+
+Sequencer: simulator and flow
+-----------------------------
+Icarus 13 refused ``before`` as a name (it is a SystemVerilog keyword), needed a cast on an enum
+chosen by ``?:``, would not bind a string parameter through the instance, and crashed on a queue
+passed as ``inout``. Each was rewritten in plain constructs. In the flow's final session
+``report_worst_slack -corner`` did not exist, so flow/final_slack.tcl reads each corner's scene
+with ``sta::worst_slack_scene``.
+
+Datasheet: recovery bench time-out
+----------------------------------
+The recovery bench, which steps the event charge up to 10 fC at slow_cold and fast_hot, ran past
+signoff's default time-out. datasheet/datasheet.toml now gives it 60 minutes. The datasheet's
+benches also write to their own folder (build/datasheet/benches), because a folder inside the
+source tree was refused.

@@ -20,6 +20,10 @@ same current, so the test steps follow only cmim, like Cf. Every bench reads V_B
 figure when it lies outside 1.1 to 1.3 V, because the bandgap's zero-current state is a DC solution
 too.
 
+At power-up the bias block holds HIT low until AVDD is above about 2.7 V, the bandgap carries its
+current and a timer of about 110 us has run. A ramp-timed POR resets Cf and bypasses the VCOM filter
+during fast ramps, and the level-based hold covers ramps too slow for it to fire.
+
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
 and MP3B common-centroid, the 25:1 mirror as a common-centroid array around MN2 and the input pair
 cross-coupled. The channel's benches simulate it extracted.
