@@ -6,8 +6,9 @@ transistors with hot, low-value passives and 3.6 V. The specification's ranges a
 combinations, so each block's shortest bench was run once at four crossings, and the start-up at
 slow supply ramps. The configuration is ``crossings/crossings.toml``, outside ``signoff/`` so that CI
 does not run it, and ``make crossings`` runs it (``signoff sim`` on every bench it lists, two cores by
-default). Every figure below comes from that run on this revision, with the extracted csa and the
-other blocks as schematics, on the nominal die (no mismatch).
+default). Every figure below comes from one such run, ``make crossings CROSSINGS_CORES=5`` on
+revision 4be2d4b, with the extracted csa and the other blocks as schematics, on the nominal die (no
+mismatch).
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -52,10 +53,10 @@ and every row is met:
      - slow_bcs
    * - Bandgap loop phase margin, deg (bandgap_loop)
      - 55
-     - 66.8
-     - 70.7
-     - 69.3
+     - 65.9
+     - 69.9
      - 68.5
+     - 67.6
    * - V_BG, V (bandgap_loop)
      - 1.1 to 1.3
      - 1.198
@@ -106,22 +107,22 @@ and every row is met:
      - 0.47, 1.66
    * - Count threshold, fC (threshold)
      - 0.3
-     - 0.254
+     - 0.255
      - 0.209
      - 0.245
      - 0.213
    * - Threshold over noise (threshold)
      - 5.5
-     - 11.6
+     - 11.7
      - 7.6
      - 10.0
-     - 8.6
+     - 8.7
    * - ENC, e rms (noise)
      - 300
-     - 138.8
-     - 173.0
-     - 155.0
-     - 155.0
+     - 138.1
+     - 172.0
+     - 154.2
+     - 154.3
 
 The threshold rows hold on the nominal die only. Mismatch runs only at the sign-off corners, where
 the threshold's sigma is about 0.004 fC, so three sigma would still leave every crossing inside
@@ -132,9 +133,68 @@ Slow supply ramps
 
 The power-on reset is timed by the supply ramp and does not fire for ramps slower than about 35 us,
 so ``startup_ramp`` ramps AVDD over 100 us and 1 ms at each sign-off corner, with DVDD present
-first and a 2 fC event at 1.2 ms. In the run above these eight cases were started but not finished
-before the run was stopped to free the machine, so no figure of this revision stands for them.
-An earlier revision, before the bandgap and the csa's new sizes, counted the event once with no
-stray pulse from a 1 ms ramp at tt (``signoff sim crossings/crossings.toml startup_ramp --corner
-tt_ramp_1m``, schematic csa). The slow ramps stay listed in ``signoff/pending`` until they are run
-on this revision.
+first and a 2 fC event at 1.2 ms. The first run of these ramps, before the power-on hold, gave
+stray pulses at tt, slow_cold and fast_hot (doc/failures.rst). With the hold (READY from the bias
+block), every case counted the event once with no stray pulse. The release is the time at which
+READY rises, and the margin is how far SH_OUT stayed below VTH from the release to the event.
+
+.. list-table:: Slow supply ramps (extracted csa, nominal die)
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - Event counted (row startup_ramp, limit 1)
+     - Release, us
+     - AVDD at release, V
+     - Margin below VTH, mV
+   * - tt
+     - 100 us
+     - 1
+     - 203.3
+     - 3.30
+     - 39.3
+   * - tt
+     - 1 ms
+     - 1
+     - 940.9
+     - 3.10
+     - 39.8
+   * - slow_cold
+     - 100 us
+     - 1
+     - 214.1
+     - 3.00
+     - 39.6
+   * - slow_cold
+     - 1 ms
+     - 1
+     - 1030.9
+     - 3.00
+     - 39.7
+   * - slow_hot
+     - 100 us
+     - 1
+     - 213.3
+     - 3.00
+     - 39.6
+   * - slow_hot
+     - 1 ms
+     - 1
+     - 1032.6
+     - 3.00
+     - 39.8
+   * - fast_hot
+     - 100 us
+     - 1
+     - 190.9
+     - 3.60
+     - 39.5
+   * - fast_hot
+     - 1 ms
+     - 1
+     - 860.8
+     - 3.09
+     - 40.0
+
+The 100 us ramp is also a row of the sign-off run, ``startup_slow_ramp``, with its event at 260 us
+(benches/startup_slow.sp), so CI holds it at every corner.
