@@ -13,7 +13,9 @@ Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
 * AVDD current includes the 1 uA reference, which the bench draws from AVDD
-.options method=gear reltol=1e-4 klu
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg)
 tran 10n 30u

@@ -16,7 +16,9 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
 tran 20n @stop@

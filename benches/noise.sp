@@ -19,7 +19,9 @@ Xrtest RTEST 0 0 rppd w=1u l=20u
 Irtest 0 RTEST dc 10u ac 1
 Btemp TEMPERATURE 0 V = temper
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * output noise between SH_OUT and VTH, 100 Hz to 1 GHz; ngspice keeps vectors per plot, so the
 * figure crosses into the transient's plot as a variable

@@ -19,13 +19,13 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path, names, scale="time"):
+def read_waves(path, names, scale="time", least_rows=2):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
+    if len(lines) < 1 + least_rows:
         raise MeasureError(f"{path} holds no waveform")
     header = [word.lower() for word in lines[0]]
     columns = {}

@@ -15,10 +15,12 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * search state lives in variables, because every tran makes a new plot
-save v(hit) v(dvdd) v(xch.xbias.vbg)
+save v(hit) v(dvdd) v(xch.xbias.vbg) v(xch.por)
 set bandgap_ok = 1
 set broken = 0
 set delays = ( )
@@ -57,7 +59,8 @@ foreach delay_us 0 1 1.5 2 2.5 3 4 5 6 8
     let level = 0.5*vecmax(v(dvdd))
     meas tran v_bg_low min v(xch.xbias.vbg) from=0 to=$stop
     meas tran v_bg_high max v(xch.xbias.vbg) from=0 to=$stop
-    if (v_bg_low lt 1.1) | (v_bg_high gt 1.3)
+    meas tran por_start find v(xch.por) at=0
+    if (v_bg_low lt 1.1) | (v_bg_high gt 1.3) | (por_start gt 0.3)
       set bandgap_ok = 0
     end
 
@@ -98,7 +101,7 @@ end
 
 meas tran v_bg find v(xch.xbias.vbg) at=$stop
 if $bandgap_ok < 1
-  echo "recovery: V_BG left 1.1 to 1.3 V in some run, no table written"
+  echo "recovery: V_BG left 1.1 to 1.3 V or POR started high in some run, no table written"
 else
   if $broken > 0
     echo "recovery: a first pulse missing or still high, or no hit at 2 fC, no table written"

@@ -14,7 +14,9 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4 klu
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 * ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
 * joins its words, so every test compares two plain vectors

@@ -14,9 +14,11 @@ Rlarge TEST_LARGE 0 100
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(hit) v(xch.sh_out) v(xch.xbias.vbg)
+save v(hit) v(xch.sh_out) v(xch.xbias.vbg) v(xch.por)
 set wr_singlescale
 set wr_vecnames
 
@@ -27,12 +29,13 @@ foreach fc 0.3 0.4 0.5 0.75 1 1.5 2 2.5 3
   reset
   tran 20n 4u
   let charge_fc = 0*time + $fc
+  meas tran por_start find v(xch.por) at=0
   meas tran v_bg_low min v(xch.xbias.vbg) from=0 to=4u
   meas tran v_bg_high max v(xch.xbias.vbg) from=0 to=4u
-  if (v_bg_low ge 1.1) & (v_bg_high le 1.3)
+  if (v_bg_low ge 1.1) & (v_bg_high le 1.3) & (por_start lt 0.3)
     wrdata width_{$fc}.dat v(hit) v(xch.sh_out) charge_fc
   else
-    echo "width: V_BG left 1.1 to 1.3 V at $fc fC ($&v_bg_low to $&v_bg_high V), no waves written"
+    echo "width: V_BG left 1.1 to 1.3 V ($&v_bg_low to $&v_bg_high V) or POR started at $&por_start V at $fc fC, no waves written"
   end
 end
 meas tran v_bg find v(xch.xbias.vbg) at=4u

@@ -26,36 +26,9 @@ def run_folder(root, bench, corner):
 def read_columns(path, names, scale="time"):
     """Columns of a wrdata file (wr_vecnames, wr_singlescale) by name; the scale must rise."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise DataError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 2:
-        raise DataError(f"{path} holds no data")
-    header = [word.lower() for word in lines[0]]
-    columns = {}
-    for name in [scale, *names]:
-        matches = [i for i, word in enumerate(header)
-                   if word in (name, f"v({name})") or word.endswith(f".{name})")]
-        if len(matches) != 1:
-            raise DataError(f"{path} has no single column for {name} (header: {' '.join(header)})")
-        columns[name] = matches[0]
-    data = {name: [] for name in columns}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise DataError(f"{path} line {number} has {len(row)} fields, the header {len(header)}")
-        for name, column in columns.items():
-            try:
-                value = float(row[column])
-            except ValueError:
-                raise DataError(f"{path} line {number}: '{row[column]}' is not a number")
-            if not math.isfinite(value):
-                raise DataError(f"{path} line {number}: {name} is not finite")
-            data[name].append(value)
-    values = data[scale]
-    if any(later < earlier for earlier, later in zip(values, values[1:])):
-        raise DataError(f"{path}: {scale} runs backwards")
-    return data
+        return pulses.read_waves(path, names, scale, least_rows=1)
+    except pulses.MeasureError as error:
+        raise DataError(str(error))
 
 
 def single_pulse(path, time, hit, level):

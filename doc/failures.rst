@@ -308,6 +308,21 @@ charged by 25 nA has run for about 110 us. The eight slow ramps then counted the
 no stray pulse (doc/crossings.rst), and a new row, ``startup_slow_ramp``, holds a 100 us ramp at
 every corner in CI.
 
+Operating point lost with the power-on hold
+-------------------------------------------
+The first clean-clone CI run with READY in place (revision 61747e6) had two benches without a
+figure. At tt the operating point of the model bench's model_csa deck failed through dynamic gmin
+stepping, true gmin stepping and source stepping, and ngspice's transient fallback started the
+run with POR at 2.51 V, so the csa sat in reset and no return slope could be fitted. The
+datasheet's event, width and recovery decks at tt failed the same way. One threshold sample at
+slow_hot (sample 15) lost its last operating point on the KLU solver. Each failing solve warned of
+a singular matrix at nets of the extracted csa that have no DC path, so the solve had leaned on
+gmin stepping, and the extra nodes of the hold were enough to tip it. Every deck that holds the
+csa now sets a 1 TOhm shunt on every node (rshunt=1e12), which draws 1.2 pA at IN, about 0.1 %
+of the return current. With it the model_csa operating point at tt converged by dynamic gmin
+stepping with POR at 0 V and READY high, and the failed threshold sample gave 0.244 fC and 10.06
+times the noise (ngspice on the CI run's own decks).
+
 Sequencer: first start lost after reset
 ---------------------------------------
 The bench's first start came in the clock after rst_n rose, while the two-flop reset synchroniser
