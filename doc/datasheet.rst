@@ -9,7 +9,7 @@ amplifier (CSA) whose feedback PMOS discharges Cf at a constant 1 nA, a source f
 shaper with an active integrator and a continuous-time comparator with hysteresis. The count
 threshold is set by an on-chip bandgap over a ratio of rppd resistors, and two logic inputs inject
 0.5 fC and 2 fC test charges. Every analog block uses the kit's sg13_hv devices from a 3.0 to 3.6 V
-supply, and the idle supply current is 164 uA at tt.
+supply, and the idle supply current is 166 uA at tt.
 
 Ports
 -----
@@ -133,13 +133,14 @@ Results
 -------
 
 All figures come from ngspice with the csa extracted from its drawn layout and every other block
-as a schematic with estimated wire loads. They come from a clean-clone CI run of revision
-daa1c9c (``bash .ci/run``), whose ``signoff run signoff/channel.toml`` finished with every row
-that has a bench met and the rest pending. V_BG comes from the event bench of ``make
-datasheet``. ENC is a ``.noise`` estimate, since ngspice transients carry no device noise. Rows
-with mismatch use fixed seeds. The sigma row is held at tt alone, so the cells marked (b) give
-the sigma that the window rows' mean and 3 sigma imply. "Not held" marks a corner at which the
-specification does not hold that row.
+as a schematic with estimated wire loads. They come from the clean-clone CI run of revision
+0a26f07 (``bash .ci/run``), whose ``signoff run signoff/channel.toml`` met 29 of its 30 rows
+(SIGNOFF OPEN, the model's width row open in signoff/pending) and whose ``signoff run
+signoff/csa.toml`` signed off the drawn csa (SIGNOFF PASS). V_BG comes from the event bench of
+``make datasheet`` on the same revision. ENC is a ``.noise`` estimate, since ngspice transients
+carry no device noise. Rows with mismatch use fixed seeds. The sigma row is held at tt alone, so
+the cells marked (b) give the sigma that the window rows' mean and 3 sigma imply. "Not held" marks
+a corner at which the specification does not hold that row.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +162,15 @@ specification does not hold that row.
      - met
    * - Pulse width for 2 fC, us (chain)
      - 0.4 to 1.5
-     - 0.62
+     - 0.61
      - 0.70
-     - 0.75
+     - 0.74
      - 0.55
      - met
    * - CSA step for 2 fC, mV (chain)
      - spread 15 %
-     - 213.2
-     - 201.3
+     - 213.3
+     - 201.4
      - 198.1
      - 221.5
      - met, spread 7.1 %
@@ -189,10 +190,10 @@ specification does not hold that row.
      - met
    * - Bandgap loop phase margin, deg (bandgap_loop)
      - 55
-     - 68.5
-     - 66.8
-     - 70.9
-     - 70.7
+     - 67.6
+     - 66.0
+     - 70.2
+     - 69.9
      - met
    * - V_BG, V (event, make datasheet)
      - 1.1 to 1.3
@@ -208,32 +209,39 @@ specification does not hold that row.
      - 1
      - 1
      - met
+   * - Start-up from a 100 us ramp, event counted and no stray pulse (startup_slow)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
    * - Threshold, mean plus 3 sigma, fC (threshold, 30 samples)
      - 0.3
-     - 0.242
-     - 0.267
-     - 0.261
-     - 0.219
+     - 0.245
+     - 0.271
+     - 0.265
+     - 0.223
      - met
    * - Threshold mismatch sigma, fC (threshold, 30 samples)
      - 0.05
-     - 0.0039
-     - 0.0046 (b)
-     - 0.0043 (b)
-     - 0.0035 (b)
+     - 0.0046
+     - 0.0055 (b)
+     - 0.0050 (b)
+     - 0.0041 (b)
      - met
    * - Threshold over noise, mean less 3 sigma (threshold, 30 samples)
      - 5.5
      - 9.08
-     - 11.02
-     - 9.50
-     - 7.24
+     - 11.05
+     - 9.51
+     - 7.28
      - met
    * - ENC, e rms (noise)
      - 300, stretch 200
-     - 152.8
+     - 152.2
      - not held
-     - 157.4
+     - 156.8
      - not held
      - met, stretch met
    * - rppd thermal noise in .noise against 4kTR (noise)
@@ -245,7 +253,7 @@ specification does not hold that row.
      - met
    * - Idle supply current, AVDD and DVDD, uA (idle)
      - 200
-     - 163.6
+     - 166.0
      - not held
      - not held
      - not held
@@ -288,26 +296,79 @@ specification does not hold that row.
    * - Excursion of VREF_SH and of VTH - VREF_SH in the pair, mV (pair)
      - none
      - 1.7, 6.9
-     - 1.5, 6.4
-     - 1.5, 6.0
-     - 2.0, 7.2
+     - 1.5, 6.3
+     - 1.5, 5.9
+     - 2.0, 7.1
      - printed
    * - Pulse width for 2 fC over 10 mismatch samples, us (chain)
      - 0.4 to 1.5
-     - 0.604 to 0.637
+     - 0.596 to 0.628
      - not held
      - not held
      - not held
      - met
+   * - Model pulse width against the transistors, worst, % (model)
+     - 10
+     - 4.85
+     - 4.81
+     - 11.02
+     - 4.71
+     - missed at slow_hot, open
+   * - Model count less the transistors' count, 16 events (model)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - Model count loss, 2 fC Poisson arrivals at 100 kHz, % (model)
+     - 8, stretch
+     - 6.37
+     - 7.19
+     - 7.67
+     - 5.70
+     - met
 
-MODEL_AND_SEQUENCER_ROWS
+The model's width row is missed at slow_hot only, on a 0.5 fC event 3 us after a 2 fC event (see
+Channel model below). The self-test sequencer has no analog corner. Its bench and flow gave the
+figures below in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 20 15
+
+   * - Figure (bench)
+     - Limit
+     - Result
+     - Status
+   * - Bench failures, directed channels and 1,500 predicted sequences (sequencer_sim)
+     - 0
+     - 0
+     - met
+   * - Output bits ever X or Z in the reset test, RTL and gates (sequencer_sim)
+     - 0
+     - 0
+     - met
+   * - Routing violations (sequencer_flow)
+     - 0
+     - 0
+     - met
+   * - Setup slack, slow and fast corners, 5 % derate, ns (sequencer_flow)
+     - at least 0
+     - 9.645, 9.857
+     - met
+   * - Hold slack, slow and fast corners, 5 % derate, ns (sequencer_flow)
+     - at least 0
+     - 0.537, 0.096
+     - met
 
 Main curves
 -----------
 
 The curves below come from the datasheet's own plot benches. ``make datasheet`` runs them with
 ``signoff sim datasheet/datasheet.toml event width recovery -j 2 --out build/datasheet/benches``
-and then draws them with ``datasheet/plots.py``. Like the results, they simulate the csa
+and then draws them with ``datasheet/plots.py``. The plots in this revision were drawn from a
+run of ``make datasheet`` on revision 0a26f07. Like the results, they simulate the csa
 extracted and the other blocks as schematics, on the nominal die. The event and width benches
 reproduce the chain's CSA step and pulse width for 2 fC at every corner to the digits of the
 table above.
@@ -346,13 +407,10 @@ event of the pair bench, 3 us after, is. The channel model reproduces this under
 count loss under Poisson arrivals includes such losses (see Channel model below).
 
 ``make datasheet`` runs the recovery bench at tt alone, because each corner takes 18 to 30
-minutes, and the tt column below is that run. The fast_hot column comes from ``signoff sim
-datasheet/datasheet.toml recovery --corner slow_cold,fast_hot -j 2 --out
-build/datasheet/recovery_extremes``, whose slow_cold run was stopped by the 30-minute time-out,
-and the slow_cold column from a second run at slow_cold alone (``signoff sim
-datasheet/datasheet.toml recovery --corner slow_cold -j 1 --out
-build/datasheet/recovery_slow_cold``), both with the same view. At every corner a 0.3 fC event
-is lost if it comes within about 3 us of a 2 fC event.
+minutes, and the tt column below is that run. The slow_cold and fast_hot columns come from
+``signoff sim datasheet/datasheet.toml recovery --corner slow_cold,fast_hot -j 2 --out
+build/datasheet/recovery_extremes``, with the same view and revision. At every corner a 0.3 fC
+event is lost if it comes within about 3 us of a 2 fC event.
 
 .. list-table:: Count threshold (fC) against the delay after a 2 fC event
    :header-rows: 1
@@ -366,35 +424,35 @@ is lost if it comes within about 3 us of a 2 fC event.
      - 0.254
      - 0.209
    * - 1
-     - 0.641
-     - 0.695
-     - 0.502
+     - 0.645
+     - 0.699
+     - 0.508
    * - 1.5
-     - 0.635
-     - 0.734
-     - 0.496
+     - 0.639
+     - 0.736
+     - 0.500
    * - 2
-     - 0.537
+     - 0.535
      - 0.629
-     - 0.469
+     - 0.471
    * - 2.5
-     - 0.355
-     - 0.424
-     - 0.395
+     - 0.350
+     - 0.420
+     - 0.389
    * - 3
-     - 0.252
-     - 0.293
-     - 0.289
+     - 0.250
+     - 0.291
+     - 0.283
    * - 4
      - 0.227
      - 0.250
      - 0.211
    * - 5
-     - 0.225
+     - 0.227
      - 0.248
      - 0.207
    * - 6
-     - 0.225
+     - 0.227
      - 0.248
      - 0.207
    * - 8
@@ -416,13 +474,51 @@ and the model on the same 16 events: ten 2 fC events at 100 kHz, events just bel
 threshold, two near-threshold events in the undershoot 1.5 us after a 2 fC event, a 0.5 fC event
 3 us after one and a 1 fC event 2 us after one. README.md gives the parameters at each corner.
 
-MODEL_TABLE
+.. list-table:: Model against the transistors (CI run of 0a26f07)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Worst pulse width error, % (limit 10)
+     - 4.85
+     - 4.81
+     - 11.02
+     - 4.71
+   * - Counts of the 16 events, transistors and model
+     - 14, 14
+     - 14, 14
+     - 14, 14
+     - 14, 14
+   * - Count loss, 2 fC Poisson arrivals at 100 kHz, %
+     - 6.37
+     - 7.19
+     - 7.67
+     - 5.70
+   * - Charge counted from, channel and model, fC
+     - 0.229, 0.230
+     - 0.252, 0.254
+     - 0.256, 0.258
+     - 0.209, 0.210
+   * - Noise at the comparator input, mV rms (.noise)
+     - 5.69
+     - 4.52
+     - 5.25
+     - 7.55
+   * - Noise counts, 1/s (Rice's formula)
+     - 2.4e-6
+     - 9.7e-14
+     - 9.5e-10
+     - 0.29
 
 The model's count loss is that of the channel under Poisson arrivals of 2 fC events, and comes
 mostly from events that fall into the undershoot of the one before (see the recovery curve above).
 The noise count rate uses Rice's formula with the `.noise` figure at the comparator input and the
 static threshold. A short noise excursion needs more than the static threshold, so it is an upper
-estimate. It stays far below one count a second at every corner.
+estimate. It comes to about one count in five days at tt, far fewer at the slow corners, and 0.29
+counts a second at fast_hot, where the threshold is lowest against the noise.
 
 Layout
 ------
@@ -430,7 +526,7 @@ Layout
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and measures 152.1 um
 by 130.6 um. MP3A, MP2 and MP3B are common-centroid, the 25:1 mirror is a common-centroid array
 around MN2, and the input pair is cross-coupled. ``signoff run signoff/csa.toml`` finds no DRC
-error and an LVS match (run on a clean clone of revision daa1c9c). The other blocks exist as
+error and an LVS match (clean-clone CI run of revision 0a26f07). The other blocks exist as
 schematics only.
 
 .. figure:: csa_layout.png
@@ -465,7 +561,7 @@ background events with the channel model, and its measured pass probability foll
    Self-test pass probability against the background rate that the seeded draw gave, from the
    sequencer bench (``signoff sim signoff/channel.toml sequencer_sim``, the channel model at its
    tt parameters in Icarus), against exp(-R x 100 us). Drawn by ``datasheet/plots.py
-   pass_probability`` from the bench's pass_probability.csv.
+   pass_probability`` from the pass_probability.csv of the CI run of revision 0a26f07.
 
 .. list-table::
    :header-rows: 1

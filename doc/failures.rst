@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building the channel, with its cause and the fix that went in.
-All of them were found on the schematic, in ngspice runs made while designing: block benches, and
-the channel's own benches at one corner. The figures quoted here are from those runs, not from CI.
+Most were found in ngspice runs made while designing, on block benches and on the channel's own
+benches at one corner, and the figures quoted come from those runs unless an entry names a CI run
+or another command.
 
 CSA: positive loop through the filtered VCOM
 --------------------------------------------

@@ -44,44 +44,65 @@ cross-coupled. The channel's benches simulate it extracted.
 
 ## Results
 
-The figures come from the clean-clone CI run of this revision (`bash .ci/run`, which runs
-`signoff run` on signoff/channel.toml and signoff/csa.toml), with the csa extracted from its drawn
-layout and every other block as a schematic with estimated wire loads. Rows with mismatch use fixed
-seeds. ENC is a `.noise` estimate, since ngspice transients carry no device noise. That run was
-stopped before it reached the threshold rows at slow_hot and fast_hot, the pair, the chain's
-mismatch samples, the fault and signoff/csa.toml. `signoff run signoff/csa.toml` and the fault
-check were run apart on a clean clone, and the other cells say "not in that run" or give a
-single-corner `signoff sim` run of this revision instead (extracted csa unless the cell says
-schematic). The start-up row comes from single runs of
-the present startup deck (`signoff sim signoff/channel.toml startup --corner C`), whose solver
-shunt changed after that run. The crossings of process, supply and passives are in
-doc/crossings.rst.
+Every figure below comes from the clean-clone CI run of revision 0a26f07 (`bash .ci/run` with an
+empty HOME, 21 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF OPEN,
+29 of 30 rows met, the model's width row open) and on signoff/csa.toml (SIGNOFF PASS). The csa is
+extracted from its drawn layout and every other block is a schematic with estimated wire loads.
+Rows with mismatch use fixed seeds. ENC is a `.noise` estimate, since ngspice transients carry no
+device noise. V_BG comes from the event bench of `make datasheet` on the same revision. The
+threshold sigma is held at tt alone, and its other cells give the sigma that the window row's mean
+and 3 sigma imply. An empty cell is a corner at which the specification does not hold that row.
+The crossings of process, supply and passives and the slow supply ramps are in doc/crossings.rst.
 
-| Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+| Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| 2 fC events counted once, of ten at 100 kHz | 10 | 10 | 10 | 10 | 10 | met |
-| Pulse width for 2 fC (us) | 0.4 to 1.5 | 0.62 | 0.70 | 0.75 | 0.55 | met |
-| CSA step for 2 fC (mV) | spread 15 % | 213.2 | 201.3 | 198.1 | 221.5 | met, spread 7.1 % |
-| CSA loop phase margin (deg), extracted csa | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
-| Shaper loop phase margin (deg) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
-| Start-up from a 10 us ramp: event counted, no stray pulse | 1 | 1 | 1 | 1 | 1 | met |
-| Threshold, mean plus 3 sigma (fC) | 0.3 | 0.242 | 0.267 (30 samples, single run) | not in that run | 0.220 (8 samples, single run) | met where run |
-| Threshold mismatch sigma (fC) | 0.05 | 0.0039 | 0.0046 (30 samples, single run) | not in that run | 0.0034 (8 samples, single run) | met where run |
-| Threshold over noise, mean less 3 sigma | 5.5 | 9.08 | 11.02 (30 samples, single run) | not in that run | 7.32 (8 samples, single run) | met where run |
-| ENC (e rms) | 300 (stretch 200) | 152.8 | | 157.4 | | met, stretch met |
-| Idle supply current, AVDD and DVDD (uA) | 200 | 163.6 | | | | met |
-| Self-test hits, rising edges (0.5 fC, 2 fC) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| Self-test hits after falling edges | 0 | 0 | 0 | 0 | 0 | met |
-| Self-test charge, small step (fC) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
-| Self-test charge, large step (fC) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
-| 2 fC then 0.5 fC 3 us later, both counted once | 2 | 2 (single run) | 2 (single run) | 2 (single run) | 2 (single run) | met |
-| VREF_SH and VTH - VREF_SH excursion in the pair (mV) | | 1.7, 6.9 | 1.5, 6.4 | 1.5, 6.0 | 2.0, 7.2 | printed |
-| Bandgap loop phase margin (deg) | 55 | 68.5 (single run) | 66.8 (single run) | 70.9 (single run) | 70.7 (single run) | met |
-| V_BG (V) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
-| Pulse width for 2 fC over 10 mismatch samples (us) | 0.4 to 1.5 | 0.604 to 0.637 (single run) | | | | met |
+| 2 fC events counted once, of ten at 100 kHz (chain) | 10 | 10 | 10 | 10 | 10 | met |
+| Pulse width for 2 fC (us) (chain) | 0.4 to 1.5 | 0.61 | 0.70 | 0.74 | 0.55 | met |
+| CSA step for 2 fC (mV) (chain) | spread 15 % | 213.3 | 201.4 | 198.1 | 221.5 | met, spread 7.1 % |
+| CSA loop phase margin (deg) (csa_loop) | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+| Shaper loop phase margin (deg) (shaper_loop) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
+| Bandgap loop phase margin (deg) (bandgap_loop) | 55 | 67.6 | 66.0 | 70.2 | 69.9 | met |
+| V_BG (V) (event, `make datasheet`) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
+| Start-up from a 10 us ramp, event counted, no stray pulse (startup) | 1 | 1 | 1 | 1 | 1 | met |
+| Start-up from a 100 us ramp, event counted, no stray pulse (startup_slow) | 1 | 1 | 1 | 1 | 1 | met |
+| Threshold, mean plus 3 sigma over 30 samples (fC) (threshold) | 0.3 | 0.245 | 0.271 | 0.265 | 0.223 | met |
+| Threshold mismatch sigma (fC) (threshold) | 0.05 | 0.0046 | 0.0055 | 0.0050 | 0.0041 | met |
+| Threshold over noise, mean less 3 sigma over 30 samples (threshold) | 5.5 | 9.08 | 11.05 | 9.51 | 7.28 | met |
+| ENC (e rms) (noise) | 300, stretch 200 | 152.2 | | 156.8 | | met, stretch met |
+| rppd thermal noise in `.noise` against 4kTR (noise) | 0.9 to 1.1 | 1.000 | | 1.000 | | met |
+| Idle supply current, AVDD and DVDD (uA) (idle) | 200 | 166.0 | | | | met |
+| Self-test hits on rising edges, 0.5 fC and 2 fC (selftest_run) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| Self-test hits after falling edges and outside every window (selftest_run) | 0 | 0 | 0 | 0 | 0 | met |
+| Self-test charge, small step (fC) (selftest_run) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
+| Self-test charge, large step (fC) (selftest_run) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
+| 2 fC, then 0.5 fC 3 us later, both counted once (pair) | 2 | 2 | 2 | 2 | 2 | met |
+| Excursion of VREF_SH and of VTH - VREF_SH in the pair (mV) (pair) | | 1.69, 6.88 | 1.52, 6.34 | 1.48, 5.93 | 1.98, 7.14 | printed |
+| Pulse width for 2 fC over 10 mismatch samples (us) (chain) | 0.4 to 1.5 | 0.596 to 0.628 | | | | met |
+| Model pulse width against the transistors, worst (%) (model) | 10 | 4.85 | 4.81 | 11.02 | 4.71 | missed at slow_hot, open |
+| Model count less the transistors' count, 16 events (model) | 0 | 0 | 0 | 0 | 0 | met |
+| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.37 | 7.19 | 7.67 | 5.70 | met |
+| CSA loop phase margin, signoff/csa.toml (deg) (csa_loop) | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
 
-The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png), with no DRC error and an LVS match in
-`signoff run signoff/csa.toml`.
+| Figure (bench), no analog corner | Limit | Result | Status |
+|---|---|---|---|
+| Sequencer bench failures, directed channels and 1,500 predicted sequences (sequencer_sim) | 0 | 0 | met |
+| Output bits ever X or Z in the reset test, RTL and gates (sequencer_sim) | 0 | 0 | met |
+| Routing violations (sequencer_flow) | 0 | 0 | met |
+| Setup slack, slow and fast corners, 5 % derate (ns) (sequencer_flow) | at least 0 | 9.645, 9.857 | met |
+| Hold slack, slow and fast corners, 5 % derate (ns) (sequencer_flow) | at least 0 | 0.537, 0.096 | met |
+| csa DRC errors and LVS (signoff/csa.toml) | 0, match | 0, match | met |
+
+The three planted faults of signoff/channel.toml (a fast return of INJ, a feedback leg copied at
+the wrong size, and a sequencer that ignores the idle window) each failed their row in that run,
+and the layout fault of signoff/csa.toml failed LVS.
+
+The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png).
+
+The model's width row is the one row not met. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
+event at slow_hot, which the transistors count for 295 ns and the model for 262 ns. Four recorded
+attempts and an analysis (doc/failures.rst, and the model section below) place most of the rest of
+the error in the shape of a small SH_OUT pulse on the undershoot, not in the comparator, so the row
+stays in signoff/pending with its best figure of 11.0 %.
 
 ## Channel model
 
@@ -137,53 +158,56 @@ Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Model pulse width against the transistors, worst (%) | 10 | 4.75 | 4.78 | 11.7 | 4.43 | missed at slow_hot |
+| Model pulse width against the transistors, worst (%) | 10 | 4.85 | 4.81 | 11.02 | 4.71 | missed at slow_hot |
 | Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
-| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.42 | 7.19 | 7.69 | 5.80 | met |
-| Charge counted from (fC), channel and model | | 0.228, 0.230 | 0.252, 0.254 | 0.256, 0.258 | 0.208, 0.210 | printed |
-| Noise at the comparator input (mV rms), `.noise` | | 5.70 | 4.52 | 5.26 | 7.57 | printed |
-| Noise counts (1/s), Rice's formula on the static threshold | | 2.6e-6 | 1.1e-13 | 9.4e-10 | 0.30 | printed |
+| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.37 | 7.19 | 7.67 | 5.70 | met |
+| Charge counted from (fC), channel and model | | 0.229, 0.230 | 0.252, 0.254 | 0.256, 0.258 | 0.209, 0.210 | printed |
+| Noise at the comparator input (mV rms), `.noise` | | 5.69 | 4.52 | 5.25 | 7.55 | printed |
+| Noise counts (1/s), Rice's formula on the static threshold | | 2.4e-6 | 9.7e-14 | 9.5e-10 | 0.29 | printed |
 
-Each column is one run of `signoff sim signoff/channel.toml model --corner C` of this revision,
-which took 3.5 to 4.5 minutes on one core of a loaded machine. The worst width is that of a small
-pulse near its threshold or on the tail of a 2 fC event, and the 2 fC pulses agree within 1.5 % at
-every corner. At slow_hot the tail of 2 fC lasts longest (0.81 nA against 11.6 fF), so the 0.5 fC
-event 3 us later starts 47 mV down in the undershoot and the transistors count it for 290 ns. The
-model's pulse rises 10 ns late and falls 24 ns early, so it is 11.7 % short. Most of the early fall
-is in SH_OUT itself. With SH_OUT saved in a rerun of model_chain, the transistors' pulse falls
-through the falling trip point 20 ns later than the model's shaper output and rises through the
+The table comes from the model bench in the CI run of revision 0a26f07 (`signoff sim
+signoff/channel.toml model --corner C` runs the same command at one corner in about 4 minutes).
+The worst width is that of a small pulse near its threshold or on the tail of a 2 fC event, and
+the 2 fC pulses agree within 1.5 % at every corner. At slow_hot the tail of 2 fC lasts longest
+(0.82 nA against 11.6 fF), so the 0.5 fC event 3 us later starts deep in the undershoot, and the
+transistors count it for 295 ns against the model's 262 ns, 11.0 % short. In an earlier run of
+the same model (revision c35f075, before the power-on hold, 11.7 %) the model's pulse rose 10 ns
+late and fell 24 ns early, and most of the early fall was in SH_OUT itself. With SH_OUT saved in a
+rerun of model_chain there, the transistors' pulse fell
+through the falling trip point 20 ns later than the model's shaper output and rose through the
 threshold 7 ns earlier, so even with the transistors' own comparator delays the model's pulse
-would be about 9 % short. The isolated event of 1.2 times the threshold is 7.3 % short there, 21 ns
+would have been about 9 % short. The isolated event of 1.2 times the threshold was 7.3 % short, 21 ns
 on its fall, of which 12 ns are in SH_OUT. The row therefore stays open in signoff/pending, and its
 remaining error lies in the shape of small SH_OUT pulses rather than in the comparator. Short
 noise excursions need more than the static threshold, so the noise count rate is an upper
 estimate.
 
-Two changes were run at every corner against 15.0 % at slow_hot for the earlier model. The table
-gives the worst width error (%), and the count difference was 0 in every run.
+Two changes were run at every corner against 15.0 % at slow_hot for the earlier model, in single
+runs of revision c35f075 and its predecessors. The table gives the worst width error (%), and the
+count difference was 0 in every run.
 
 | Change | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Loss during the rise on the new charge alone, and the floor from node A | 4.98 | 5.50 | 12.20 | 6.71 |
-| The same, and the fall delay against the falling slope (this revision) | 4.75 | 4.78 | 11.72 | 4.43 |
+| The same, and the fall delay against the falling slope (kept) | 4.75 | 4.78 | 11.72 | 4.43 |
 
 The loss during the rise matters for events on the constant-current return. At fast_hot a 0.59 fC
 event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.9 mV, while the
 earlier model added 66 mV, and that larger step had hidden part of the comparator's late rise in the
 undershoot.
 
-| Parameter | tt | slow_cold | slow_hot | fast_hot |
+| Parameter (CI run of 0a26f07) | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Cf (fF) | 10.65 | 11.57 | 11.58 | 9.81 |
-| I_fb (nA) | 0.999 | 1.003 | 0.805 | 0.805 |
-| UT of the tail (mV) | 21.3 | 19.7 | 25.9 | 24.7 |
-| Return lost during the rise (ns) | -72.0 | -69.1 | -73.3 | -79.8 |
+| Cf (fF) | 10.66 | 11.58 | 11.58 | 9.81 |
+| I_fb (nA) | 1.009 | 1.009 | 0.816 | 0.817 |
+| UT of the tail (mV) | 21.3 | 19.7 | 25.9 | 24.6 |
+| Return lost during the rise (ns) | -72.1 | -69.2 | -73.3 | -79.7 |
 | Follower gain | 0.998 | 0.998 | 0.998 | 0.998 |
 | Shaper gain, time constant (ns), extra pole (ns) | 7.77, 157.5, 36 | 7.67, 192.5, 33 | 7.66, 195, 40 | 8.14, 122.5, 45 |
-| Threshold, hysteresis (mV) | 43.3, 15.9 | 43.4, 16.5 | 45.2, 16.3 | 44.2, 12.4 |
-| Comparator pole (ns), rise delay (ns) | 85.8, 17.0 | 87.8, 14.7 | 99.2, 19.6 | 88.3, 22.1 |
+| Threshold, hysteresis (mV) | 43.3, 15.9 | 43.4, 16.5 | 45.1, 16.3 | 44.1, 12.4 |
+| Comparator pole (ns), rise delay (ns) | 86.1, 17.3 | 87.9, 15.1 | 98.8, 20.3 | 88.6, 22.4 |
 | Floor under rest, depth and knee (mV) | 10.4, 52.1 | 7.25, 49.1 | 9.75, 58.7 | 10.2, 56.9 |
-| Fall delay d0 (ns) and k (ns times sqrt(mV/ns)) | 57.7, 2.88 | 55.9, 6.89 | 62.7, 2.79 | 69.1, -6.65 |
+| Fall delay d0 (ns) and k (ns times sqrt(mV/ns)) | 57.8, 2.78 | 55.8, 6.86 | 62.6, 2.74 | 68.8, -6.56 |
 | Test charges (fC) | 0.517, 2.05 | 0.566, 2.23 | 0.565, 2.23 | 0.460, 1.85 |
 
 The return lost during the rise comes out negative at every corner: taken back to the event time
@@ -257,8 +281,8 @@ without a hold check, since both enter synchronisers. The bench sequencer_flow p
 violations and the worst setup and hold slack over both corners, from the flow's own route
 metrics and from a per-corner report that the flow's final session writes.
 
-The figures below come from single runs of `signoff sim signoff/channel.toml sequencer_sim` and
-`sequencer_flow` at tt on this revision. The worst setup slack is that of the 10 ns bound on the
+The figures below come from the sequencer_sim and sequencer_flow benches of the CI run of revision
+0a26f07. The worst setup slack is that of the 10 ns bound on the
 asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
 
 | Figure | Limit | Result |
@@ -326,5 +350,11 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make datasheet` | the plot benches at the sign-off corners, then the datasheet's plots in doc/ (matplotlib in build/venv) |
 | `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
 
-`.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen) and the kit, and calls
-`make test`.
+`.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD),
+the kit and OpenROAD-flow-scripts, and calls `make test`.
+
+## Open items
+
+signoff/pending lists what is not met, and `make test` prints it. One row is open: the model's
+worst pulse width against the transistors is 11.0 % at slow_hot against a limit of 10 %, met at
+the other three corners (see Channel model).
