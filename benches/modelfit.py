@@ -238,7 +238,8 @@ def event_response(charge_fc, cf_ff, rise_loss_ns, tail_mv, tail_ns, tau_ns, pol
                    step_ns=5.0, length_ns=2000.0):
     """The model's shaper output (mV) for one event on a CSA at rest, one sample a step.
 
-    The event arrives at the start of the first step, so the CSA has returned for one step at its end."""
+    The first step holds the event for half its length, as the model does for a charge that arrives
+    in the middle of a step, and the CSA has returned for the whole step at its end."""
     start = csa_return(1000 * charge_fc / cf_ff, rise_loss_ns, tail_mv, tail_ns)
     drop = [0.0] + [csa_return(start, (k + 1) * step_ns, tail_mv, tail_ns) for k in range(int(length_ns / step_ns))]
     return crrc_response(drop, tau_ns, step_ns, gain, pole_ns)

@@ -5,8 +5,8 @@
 // which gives both the constant-current return of large events and the resistive tail of small ones.
 // The follower, one extra pole and a CR-RC of equal time constants make SH_OUT, undershoot included,
 // and a comparator with a pole on rising inputs, a floor below rest, hysteresis and two delays makes
-// HIT. States advance in fixed steps by exact exponential updates, and the model sleeps while the
-// channel is at rest.
+// HIT. States advance in fixed steps by exact exponential updates, a charge counts from its own
+// time inside its step, and the model sleeps while the channel is at rest.
 module channel_model #(
     // tt values with the extracted csa: signoff sim signoff/channel.toml model --corner tt
     parameter real feedback_cap_ff   = 10.65,  // Cf
@@ -49,14 +49,27 @@ module channel_model #(
 
     initial hit = 1'b0;
 
-    task detector_event(input real charge_fc);
+    real step_start = 0.0;      // end of the last step, where the next one starts
+    real arriving_phase = 0.0;  // charge times its arrival as a share of the step
+    logic sleeping = 1'b0;
+
+    // A charge is taken at its own time inside the step: the step that holds it counts it for the
+    // part of the step that follows. An event at a step's end then gives the same levels whether
+    // it is seen before or after that step.
+    task add_charge(input real charge_fc);
         arriving_fc += charge_fc;
+        if (!sleeping)
+            arriving_phase += charge_fc * ($realtime - step_start) / step_ns;
         ->wake;
     endtask
 
+    task detector_event(input real charge_fc);
+        add_charge(charge_fc);
+    endtask
+
     // self-test: full charge on the rising edge, slow return on the falling one
-    always @(posedge test_small) begin arriving_fc += test_small_fc; ->wake; end
-    always @(posedge test_large) begin arriving_fc += test_large_fc; ->wake; end
+    always @(posedge test_small) add_charge(test_small_fc);
+    always @(posedge test_large) add_charge(test_large_fc);
     always @(negedge test_small) begin returning_fc += test_small_fc; ->wake; end
     always @(negedge test_large) begin returning_fc += test_large_fc; ->wake; end
 
@@ -90,7 +103,7 @@ module channel_model #(
     localparam real rise_tail_decay = $exp(-rise_loss_ns / tail_ns);
     localparam real test_return_share = 1.0 - $exp(-step_ns / (1000.0 * test_return_us));
 
-    real base_mv, returned_fc, csa_before, held_mv, pole_before, highpass_mv, shaper_before, sensed_before, fraction;
+    real jump_mv, phase, base_mv, returned_fc, csa_before, held_mv, pole_before, highpass_mv, shaper_before, sensed_before, fraction;
 
     // A delay shorter than the step would fall before the step that found the crossing, so
     // it is taken as zero there.
@@ -106,26 +119,39 @@ module channel_model #(
             shaper_mv = 0.0;
             sensed_mv = 0.0;
             returning_fc = 0.0;
+            sleeping = 1'b1;
             @(wake);
+            sleeping = 1'b0;
+            step_start = $realtime;
         end
         #(step_ns);
+        step_start = $realtime;
 
-        // CSA: new charge less the return during its rise, then MP2 over the step
+        // CSA: MP2 returns the level up to the charge's arrival, the new charge less the return
+        // during its rise is added, and MP2 returns the new level for the rest of the step.
         // The rise loss acts on the new charge alone. On a level that is already returning at
         // constant current it would otherwise add the whole return over rise_loss_ns to the step.
         csa_before = csa_mv;
         returned_fc = returning_fc * test_return_share;
         returning_fc -= returned_fc;
+        csa_mv -= 1000.0 * returned_fc / feedback_cap_ff;
+        jump_mv = 0.0;
+        phase = 0.5;
         if (arriving_fc != 0.0) begin
+            phase = arriving_phase / arriving_fc;
+            csa_mv = csa_return(csa_mv, $exp(-phase * step_ns / tail_ns));
             base_mv = csa_mv > 0.0 ? csa_mv : 0.0;
-            csa_mv += csa_return(base_mv + 1000.0 * arriving_fc / feedback_cap_ff, rise_tail_decay)
+            jump_mv = csa_return(base_mv + 1000.0 * arriving_fc / feedback_cap_ff, rise_tail_decay)
                 - csa_return(base_mv, rise_tail_decay);
-        end
+            csa_mv = csa_return(csa_mv + jump_mv, $exp(-(1.0 - phase) * step_ns / tail_ns));
+        end else
+            csa_mv = csa_return(csa_mv, step_tail_decay);
         arriving_fc = 0.0;
-        csa_mv = csa_return(csa_mv - 1000.0 * returned_fc / feedback_cap_ff, step_tail_decay);
+        arriving_phase = 0.0;
 
-        // follower, pole and CR-RC, each input held at its mean over the step
-        held_mv = follower_gain * 0.5 * (csa_before + csa_mv);
+        // follower, pole and CR-RC, each input held at its mean over the step; a jump counts for
+        // the part of the step after the charge arrived
+        held_mv = follower_gain * (0.5 * (csa_before + csa_mv) + jump_mv * (0.5 - phase));
         pole_before = pole_mv;
         pole_mv = held_mv + (pole_mv - held_mv) * pole_decay;
         held_mv = 0.5 * (pole_before + pole_mv);
