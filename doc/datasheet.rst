@@ -134,10 +134,10 @@ Results
 
 All figures come from ngspice with the csa extracted from its drawn layout and every other block
 as a schematic with estimated wire loads. They come from the clean-clone CI run of revision
-0a26f07 (``bash .ci/run``), whose ``signoff run signoff/channel.toml`` met 29 of its 30 rows
-(SIGNOFF OPEN, the model's width row open in signoff/pending) and whose ``signoff run
-signoff/csa.toml`` signed off the drawn csa (SIGNOFF PASS). V_BG comes from the event bench of
-``make datasheet`` on the same revision. ENC is a ``.noise`` estimate, since ngspice transients
+ef21ffe (``bash .ci/run``), whose ``signoff run signoff/channel.toml`` met all 30 of its rows
+(SIGNOFF PASS) and whose ``signoff run signoff/csa.toml`` signed off the drawn csa (SIGNOFF
+PASS). V_BG comes from the event bench of ``make datasheet`` on revision 0a26f07, whose circuits
+and event deck ef21ffe keeps (it changed the model alone). ENC is a ``.noise`` estimate, since ngspice transients
 carry no device noise. Rows with mismatch use fixed seeds. The sigma row is held at tt alone, so
 the cells marked (b) give the sigma that the window rows' mean and 3 sigma imply. "Not held" marks
 a corner at which the specification does not hold that row.
@@ -309,11 +309,11 @@ a corner at which the specification does not hold that row.
      - met
    * - Model pulse width against the transistors, worst, % (model)
      - 10
-     - 4.85
-     - 4.81
-     - 11.02
-     - 4.71
-     - missed at slow_hot, open
+     - 4.64
+     - 4.33
+     - 9.53
+     - 7.41
+     - met
    * - Model count less the transistors' count, 16 events (model)
      - 0
      - 0
@@ -323,14 +323,14 @@ a corner at which the specification does not hold that row.
      - met
    * - Model count loss, 2 fC Poisson arrivals at 100 kHz, % (model)
      - 8, stretch
-     - 6.37
-     - 7.19
-     - 7.67
-     - 5.70
+     - 6.34
+     - 7.175
+     - 7.65
+     - 5.695
      - met
 
-The model's width row is missed at slow_hot only, on a 0.5 fC event 3 us after a 2 fC event (see
-Channel model below). The self-test sequencer has no analog corner. Its bench and flow gave the
+The model's width row is met at every corner; its worst case is a 0.5 fC event 3 us after a 2 fC
+event at slow_hot, 9.53 % against 10 % (see Channel model below). The self-test sequencer has no analog corner. Its bench and flow gave the
 figures below in the same run.
 
 .. list-table::
@@ -472,9 +472,12 @@ hysteresis and delays. The model bench (``signoff sim signoff/channel.toml model
 takes every parameter from short block runs at its corner, then runs the channel (extracted csa)
 and the model on the same 16 events: ten 2 fC events at 100 kHz, events just below and above the
 threshold, two near-threshold events in the undershoot 1.5 us after a 2 fC event, a 0.5 fC event
-3 us after one and a 1 fC event 2 us after one. README.md gives the parameters at each corner.
+3 us after one and a 1 fC event 2 us after one. Each charge counts from its own time inside the
+model's 10 ns step. The worst pulse is the 0.5 fC event 3 us after 2 fC at slow_hot (267 ns in the
+model against 295 ns) and, at fast_hot, the isolated event of 1.2 times the threshold (174 ns
+against 162 ns). README.md gives the parameters at each corner.
 
-.. list-table:: Model against the transistors (CI run of 0a26f07)
+.. list-table:: Model against the transistors (CI run of ef21ffe)
    :header-rows: 1
 
    * - Figure
@@ -483,25 +486,25 @@ threshold, two near-threshold events in the undershoot 1.5 us after a 2 fC event
      - slow_hot
      - fast_hot
    * - Worst pulse width error, % (limit 10)
-     - 4.85
-     - 4.81
-     - 11.02
-     - 4.71
+     - 4.64
+     - 4.33
+     - 9.53
+     - 7.41
    * - Counts of the 16 events, transistors and model
      - 14, 14
      - 14, 14
      - 14, 14
      - 14, 14
    * - Count loss, 2 fC Poisson arrivals at 100 kHz, %
-     - 6.37
-     - 7.19
-     - 7.67
-     - 5.70
+     - 6.34
+     - 7.175
+     - 7.65
+     - 5.695
    * - Charge counted from, channel and model, fC
-     - 0.229, 0.230
-     - 0.252, 0.254
-     - 0.256, 0.258
-     - 0.209, 0.210
+     - 0.229, 0.226
+     - 0.252, 0.250
+     - 0.256, 0.254
+     - 0.209, 0.208
    * - Noise at the comparator input, mV rms (.noise)
      - 5.69
      - 4.52
@@ -526,8 +529,8 @@ Layout
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and measures 152.1 um
 by 130.6 um. MP3A, MP2 and MP3B are common-centroid, the 25:1 mirror is a common-centroid array
 around MN2, and the input pair is cross-coupled. ``signoff run signoff/csa.toml`` finds no DRC
-error and an LVS match (clean-clone CI run of revision 0a26f07). The other blocks exist as
-schematics only.
+error and an LVS match (clean-clone CI runs of revisions 0a26f07 and ef21ffe). The other blocks
+exist as schematics only.
 
 .. figure:: csa_layout.png
 

@@ -44,12 +44,13 @@ cross-coupled. The channel's benches simulate it extracted.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of revision 0a26f07 (`bash .ci/run` with an
-empty HOME, 21 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF OPEN,
-29 of 30 rows met, the model's width row open) and on signoff/csa.toml (SIGNOFF PASS). The csa is
+Every figure below comes from the clean-clone CI run of revision ef21ffe (`bash .ci/run` with an
+empty HOME, 18 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF PASS,
+all 30 rows met) and on signoff/csa.toml (SIGNOFF PASS). The csa is
 extracted from its drawn layout and every other block is a schematic with estimated wire loads.
 Rows with mismatch use fixed seeds. ENC is a `.noise` estimate, since ngspice transients carry no
-device noise. V_BG comes from the event bench of `make datasheet` on the same revision. The
+device noise. V_BG comes from the event bench of `make datasheet` on revision 0a26f07, whose
+circuits and event deck ef21ffe keeps (it changed the model alone). The
 threshold sigma is held at tt alone, and its other cells give the sigma that the window row's mean
 and 3 sigma imply. An empty cell is a corner at which the specification does not hold that row.
 The crossings of process, supply and passives and the slow supply ramps are in doc/crossings.rst.
@@ -78,9 +79,9 @@ The crossings of process, supply and passives and the slow supply ramps are in d
 | 2 fC, then 0.5 fC 3 us later, both counted once (pair) | 2 | 2 | 2 | 2 | 2 | met |
 | Excursion of VREF_SH and of VTH - VREF_SH in the pair (mV) (pair) | | 1.69, 6.88 | 1.52, 6.34 | 1.48, 5.93 | 1.98, 7.14 | printed |
 | Pulse width for 2 fC over 10 mismatch samples (us) (chain) | 0.4 to 1.5 | 0.596 to 0.628 | | | | met |
-| Model pulse width against the transistors, worst (%) (model) | 10 | 4.85 | 4.81 | 11.02 | 4.71 | missed at slow_hot, open |
+| Model pulse width against the transistors, worst (%) (model) | 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
 | Model count less the transistors' count, 16 events (model) | 0 | 0 | 0 | 0 | 0 | met |
-| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.37 | 7.19 | 7.67 | 5.70 | met |
+| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.34 | 7.175 | 7.65 | 5.695 | met |
 | CSA loop phase margin, signoff/csa.toml (deg) (csa_loop) | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
 
 | Figure (bench), no analog corner | Limit | Result | Status |
@@ -98,11 +99,9 @@ and the layout fault of signoff/csa.toml failed LVS.
 
 The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png).
 
-The model's width row is the one row not met. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
-event at slow_hot, which the transistors count for 295 ns and the model for 262 ns. Four recorded
-attempts and an analysis (doc/failures.rst, and the model section below) place most of the rest of
-the error in the shape of a small SH_OUT pulse on the undershoot, not in the comparator, so the row
-stays in signoff/pending with its best figure of 11.0 %.
+The model's width row is met at every corner. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
+event at slow_hot, which the transistors count for 295 ns and the model for 267 ns, 9.53 % short
+against the 10 % limit (see Channel model, and doc/failures.rst for the five attempts).
 
 ## Channel model
 
@@ -117,8 +116,11 @@ included. The comparator has the static trip point and the hysteresis of the tra
 rising inputs, because a short pulse must rise well above the static trip point to be counted, a
 floor under the rest level, a rise delay and a fall delay that grows as SH_OUT falls more slowly.
 A rising test line injects its test charge, and a falling one returns it with a 6 us time constant. The states advance in 10 ns
-steps by exact exponential updates, and the model sleeps while the channel is at rest, so 100 ms of
-2 fC events at 100 kHz take about 25 s. Its defaults are the tt values below.
+steps by exact exponential updates. A charge counts from its own time inside its step: MP2 returns
+the old level up to it and the new level after it, and the shaper sees the jump for that part of
+the step. The model sleeps while the channel is at rest; the count-loss run of 20000 events of 2 fC (0.2 s
+at 100 kHz) took 62 to 79 s in Icarus at the four corners of the CI run of ef21ffe. Its defaults
+are the tt values below.
 
 The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
 decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
@@ -158,45 +160,55 @@ Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Model pulse width against the transistors, worst (%) | 10 | 4.85 | 4.81 | 11.02 | 4.71 | missed at slow_hot |
+| Model pulse width against the transistors, worst (%) | 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
 | Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
-| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.37 | 7.19 | 7.67 | 5.70 | met |
-| Charge counted from (fC), channel and model | | 0.229, 0.230 | 0.252, 0.254 | 0.256, 0.258 | 0.209, 0.210 | printed |
+| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.34 | 7.175 | 7.65 | 5.695 | met |
+| Charge counted from (fC), channel and model | | 0.229, 0.226 | 0.252, 0.250 | 0.256, 0.254 | 0.209, 0.208 | printed |
 | Noise at the comparator input (mV rms), `.noise` | | 5.69 | 4.52 | 5.25 | 7.55 | printed |
 | Noise counts (1/s), Rice's formula on the static threshold | | 2.4e-6 | 9.7e-14 | 9.5e-10 | 0.29 | printed |
 
-The table comes from the model bench in the CI run of revision 0a26f07 (`signoff sim
+The table comes from the model bench in the CI run of revision ef21ffe (`signoff sim
 signoff/channel.toml model --corner C` runs the same command at one corner in about 4 minutes).
 The worst width is that of a small pulse near its threshold or on the tail of a 2 fC event, and
 the 2 fC pulses agree within 1.5 % at every corner. At slow_hot the tail of 2 fC lasts longest
 (0.82 nA against 11.6 fF), so the 0.5 fC event 3 us later starts deep in the undershoot, and the
-transistors count it for 295 ns against the model's 262 ns, 11.0 % short. In an earlier run of
-the same model (revision c35f075, before the power-on hold, 11.7 %) the model's pulse rose 10 ns
-late and fell 24 ns early, and most of the early fall was in SH_OUT itself. With SH_OUT saved in a
-rerun of model_chain there, the transistors' pulse fell
-through the falling trip point 20 ns later than the model's shaper output and rose through the
-threshold 7 ns earlier, so even with the transistors' own comparator delays the model's pulse
-would have been about 9 % short. The isolated event of 1.2 times the threshold was 7.3 % short, 21 ns
-on its fall, of which 12 ns are in SH_OUT. The row therefore stays open in signoff/pending, and its
-remaining error lies in the shape of small SH_OUT pulses rather than in the comparator. Short
+transistors count it for 295 ns against the model's 267 ns, 9.53 % short. At fast_hot the worst
+is the isolated event of 1.2 times the model's threshold, 174 ns in the model against 162 ns; a
+pulse that only just reaches the threshold changes its width fastest with its charge. Short
 noise excursions need more than the static threshold, so the noise count rate is an upper
 estimate.
 
-Two changes were run at every corner against 15.0 % at slow_hot for the earlier model, in single
-runs of revision c35f075 and its predecessors. The table gives the worst width error (%), and the
-count difference was 0 in every run.
+A rerun of model_chain at slow_hot with SH_OUT saved (revision 1c43e25) put most of what is left
+in SH_OUT itself: between the rising and the falling trip points the model's shaper output, run in
+Python on that run's parameters, is about 24 ns narrower than the transistors'. Part of it is the comparator kicking VTH at every pulse, which
+C_TH carries onto VREF_SH and the shaper passes to SH_OUT, and part the follower's two-part
+settling; neither is in the model (doc/failures.rst).
+
+The earlier models were run at every corner in single runs of revision c35f075 and its
+predecessors, against 15.0 % at slow_hot for the first model, and the last change in the CI run of
+ef21ffe, which gave the same figures as its single runs. The table gives the worst width error (%); the count difference was
+0 in every run.
 
 | Change | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Loss during the rise on the new charge alone, and the floor from node A | 4.98 | 5.50 | 12.20 | 6.71 |
-| The same, and the fall delay against the falling slope (kept) | 4.75 | 4.78 | 11.72 | 4.43 |
+| The same, and the fall delay against the falling slope | 4.75 | 4.78 | 11.72 | 4.43 |
+| The same, and each charge taken at its own time inside the 10 ns step (kept) | 4.64 | 4.33 | 9.53 | 7.41 |
+
+The model used to take every charge at the end of a step and hold half of it over that step. The
+shared events all fall on the 10 ns grid, so an event counted from 5 ns before or after its time,
+whichever of two Icarus processes ran first, and MP2 returned the new charge over the whole step;
+on the slow_hot parameters that made the 0.5 fC pulse 262.5 ns on the grid and 265.3 ns one
+nanosecond off it. The model now returns the old level up to the charge's time and the new level
+after it, and tests/test_model.py checks that an event on the grid and one a picosecond later give
+the same width.
 
 The loss during the rise matters for events on the constant-current return. At fast_hot a 0.59 fC
 event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.9 mV, while the
 earlier model added 66 mV, and that larger step had hidden part of the comparator's late rise in the
 undershoot.
 
-| Parameter (CI run of 0a26f07) | tt | slow_cold | slow_hot | fast_hot |
+| Parameter (CI runs of 0a26f07 and ef21ffe, the same values) | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Cf (fF) | 10.66 | 11.58 | 11.58 | 9.81 |
 | I_fb (nA) | 1.009 | 1.009 | 0.816 | 0.817 |
@@ -281,8 +293,8 @@ without a hold check, since both enter synchronisers. The bench sequencer_flow p
 violations and the worst setup and hold slack over both corners, from the flow's own route
 metrics and from a per-corner report that the flow's final session writes.
 
-The figures below come from the sequencer_sim and sequencer_flow benches of the CI run of revision
-0a26f07. The worst setup slack is that of the 10 ns bound on the
+The figures below come from the sequencer_sim and sequencer_flow benches of the CI runs of revisions
+0a26f07 and ef21ffe, which gave the same figures. The worst setup slack is that of the 10 ns bound on the
 asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
 
 | Figure | Limit | Result |
@@ -355,6 +367,13 @@ the kit and OpenROAD-flow-scripts, and calls `make test`.
 
 ## Open items
 
-signoff/pending lists what is not met, and `make test` prints it. One row is open: the model's
-worst pulse width against the transistors is 11.0 % at slow_hot against a limit of 10 %, met at
-the other three corners (see Channel model).
+signoff/pending lists what is not met, and `make test` prints it. It holds no row: in the CI run
+of ef21ffe every row of signoff/channel.toml and signoff/csa.toml is met. Known weaknesses that no
+row holds:
+
+- The model's width row is met with little to spare at slow_hot (9.53 % against 10 %).
+- The planted fault feedback_leg is caught by the pair row; the model bench cannot fit a return
+  slope on that circuit, so the fault makes the model bench fail rather than move a model figure.
+- While POR holds the csa's reset switch at start-up, the extracted csa oscillates at about 17 MHz
+  at tt and slow_cold. HIT is held low then, so no row sees it; the fix needs a new csa layout
+  (doc/failures.rst).
