@@ -118,9 +118,9 @@ floor under the rest level, a rise delay and a fall delay that grows as SH_OUT f
 A rising test line injects its test charge, and a falling one returns it with a 6 us time constant. The states advance in 10 ns
 steps by exact exponential updates. A charge counts from its own time inside its step: MP2 returns
 the old level up to it and the new level after it, and the shaper sees the jump for that part of
-the step. The model sleeps while the channel is at rest; the count-loss run of 20000 events of 2 fC (0.2 s
-at 100 kHz) took 62 to 79 s in Icarus at the four corners of the CI run of ef21ffe. Its defaults
-are the tt values below.
+the step. The model sleeps while the channel is at rest; the count-loss run of 20000 events of
+2 fC (0.2 s at 100 kHz) took 62 to 79 s in Icarus at the four corners of the CI run of ef21ffe.
+Its defaults are the tt values below.
 
 The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
 decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
@@ -178,16 +178,17 @@ pulse that only just reaches the threshold changes its width fastest with its ch
 noise excursions need more than the static threshold, so the noise count rate is an upper
 estimate.
 
-A rerun of model_chain at slow_hot with SH_OUT saved (revision 1c43e25) put most of what is left
-in SH_OUT itself: between the rising and the falling trip points the model's shaper output, run in
-Python on that run's parameters, is about 24 ns narrower than the transistors'. Part of it is the comparator kicking VTH at every pulse, which
-C_TH carries onto VREF_SH and the shaper passes to SH_OUT, and part the follower's two-part
-settling; neither is in the model (doc/failures.rst).
+A rerun of model_chain at slow_hot with SH_OUT, SF_OUT, VTH and VREF_SH saved (revision 1c43e25)
+puts most of what is left in SH_OUT itself: between the rising and the falling trip points the
+model's shaper output, run in Python on that run's parameters, is about 24 ns narrower than the
+transistors'. The rerun shows the comparator kicking VTH by up to 7 mV at each pulse and, through
+C_TH, VREF_SH by up to 1.4 mV, which reaches SH_OUT through the shaper's gain, and the follower
+settling in two parts; the model holds neither (doc/failures.rst).
 
 The earlier models were run at every corner in single runs of revision c35f075 and its
-predecessors, against 15.0 % at slow_hot for the first model, and the last change in the CI run of
-ef21ffe, which gave the same figures as its single runs. The table gives the worst width error (%); the count difference was
-0 in every run.
+predecessors, against 15.0 % at slow_hot for the first model, and the last change in the CI run
+of ef21ffe, which gave the same figures as its single runs. The table gives the worst width error
+(%); the count difference was 0 in every run.
 
 | Change | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -201,7 +202,7 @@ whichever of two Icarus processes ran first, and MP2 returned the new charge ove
 on the slow_hot parameters that made the 0.5 fC pulse 262.5 ns on the grid and 265.3 ns one
 nanosecond off it. The model now returns the old level up to the charge's time and the new level
 after it, and tests/test_model.py checks that an event on the grid and one a picosecond later give
-the same width.
+the same width within 0.1 ns.
 
 The loss during the rise matters for events on the constant-current return. At fast_hot a 0.59 fC
 event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.9 mV, while the
@@ -293,9 +294,9 @@ without a hold check, since both enter synchronisers. The bench sequencer_flow p
 violations and the worst setup and hold slack over both corners, from the flow's own route
 metrics and from a per-corner report that the flow's final session writes.
 
-The figures below come from the sequencer_sim and sequencer_flow benches of the CI runs of revisions
-0a26f07 and ef21ffe, which gave the same figures. The worst setup slack is that of the 10 ns bound on the
-asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
+The figures below come from the sequencer_sim and sequencer_flow benches of the CI runs of
+revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slack is that of the
+10 ns bound on the asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
 
 | Figure | Limit | Result |
 |---|---|---|
