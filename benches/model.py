@@ -34,6 +34,31 @@ LOSS_MEAN_GAP = 10e-6
 LOSS_SEED = 1
 
 
+def run_model(folder, name, parameters, events):
+    """Build the model with these parameters in folder, run it in Icarus on (time s, charge fC)
+    events, and return its HIT pulses as (rise, fall) in s."""
+    with open(os.path.join(folder, "channel_parameters.svh"), "w") as handle:
+        handle.write(",\n".join(f"    .{key}({value:.6g})" for key, value in parameters.items()) + "\n")
+    with open(os.path.join(folder, f"{name}_events.txt"), "w") as handle:
+        for at, charge in events:
+            handle.write(f"{1e9 * at:.3f} {charge:.6g}\n")
+
+    binary = os.path.join(folder, "model_events.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
+                            os.path.join(ROOT, "model", "channel_model.sv"),
+                            os.path.join(ROOT, "benches", "model_events.sv")],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", binary, f"+events={name}_events.txt", f"+edges={name}_edges.txt"],
+                         cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}_vvp.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "model_events: done" not in run.stdout:
+        raise MeasureError(f"the model run on {name} failed ({name}_vvp.log)")
+    return modelfit.edges_to_pulses(modelfit.read_edges(os.path.join(folder, f"{name}_edges.txt")))
+
+
 class Bench:
     def __init__(self):
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DVDD"):
@@ -78,29 +103,10 @@ class Bench:
 
     def model(self, name, parameters, events):
         """Run the model on (time s, charge fC) events in Icarus and return its HIT pulses in s."""
-        with open(self.path("channel_parameters.svh"), "w") as handle:
-            handle.write(",\n".join(f"    .{key}({value:.6g})" for key, value in parameters.items()) + "\n")
-        with open(self.path(f"{name}_events.txt"), "w") as handle:
-            for at, charge in events:
-                handle.write(f"{1e9 * at:.3f} {charge:.6g}\n")
-
         started = clock.time()
-        binary = self.path("model_events.vvp")
-        build = subprocess.run(["iverilog", "-g2012", "-I", self.folder, "-o", binary,
-                                os.path.join(ROOT, "model", "channel_model.sv"),
-                                os.path.join(ROOT, "benches", "model_events.sv")],
-                               cwd=self.folder, capture_output=True, text=True)
-        if build.returncode != 0:
-            raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-        edges_name = self.path(f"{name}_edges.txt")
-        run = subprocess.run(["vvp", "-n", binary, f"+events={name}_events.txt", f"+edges={name}_edges.txt"],
-                             cwd=self.folder, capture_output=True, text=True)
-        with open(self.path(f"{name}_vvp.log"), "w") as log:
-            log.write(run.stdout + run.stderr)
+        found = run_model(self.folder, name, parameters, events)
         print(f"model.py: model on {name} ran {clock.time() - started:.0f} s", file=sys.stderr)
-        if run.returncode != 0 or "model_events: done" not in run.stdout:
-            raise MeasureError(f"the model run on {name} failed ({name}_vvp.log)")
-        return modelfit.edges_to_pulses(modelfit.read_edges(edges_name))
+        return found
 
     def figure(self, name, value):
         self.figures.append((name, value))

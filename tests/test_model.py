@@ -1,13 +1,13 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import model  # noqa: E402
 import modelfit  # noqa: E402
 from pulses import MeasureError, read_waves  # noqa: E402
 
@@ -421,30 +421,16 @@ class ModelEvents(unittest.TestCase):
     """The SystemVerilog model on an event list in Icarus, at its default (tt) parameters."""
 
     def widths(self, events):
-        root = os.path.join(HERE, "..")
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(folder, "channel_parameters.svh"), "w") as handle:
-                handle.write("    .step_ns(10.0)\n")
-            with open(os.path.join(folder, "events.txt"), "w") as handle:
-                handle.writelines(f"{at:.3f} {charge:g}\n" for at, charge in events)
-            binary = os.path.join(folder, "model.vvp")
-            build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
-                                    os.path.join(root, "model", "channel_model.sv"),
-                                    os.path.join(root, "benches", "model_events.sv")],
-                                   capture_output=True, text=True)
-            self.assertEqual(build.returncode, 0, build.stderr)
-            run = subprocess.run(["vvp", "-n", binary, "+events=events.txt", "+edges=edges.txt"],
-                                 cwd=folder, capture_output=True, text=True)
-            self.assertIn("model_events: done", run.stdout, run.stdout + run.stderr)
-            pulses = modelfit.edges_to_pulses(modelfit.read_edges(os.path.join(folder, "edges.txt")))
-        return [fall - rise for rise, fall in pulses]
+            found = model.run_model(folder, "edge", {"step_ns": 10.0}, events)
+        return [fall - rise for rise, fall in found]
 
     def test_event_on_a_step_edge(self):
         # 0.5 fC in the undershoot of 2 fC, once on the model's step grid and once a picosecond
         # later: the charge must count from its own time, not from the order of two processes
         self.assertIsNotNone(shutil.which("iverilog"), "iverilog is not installed")
-        on_edge = self.widths([(10000.0, 2.0), (13000.0, 0.5)])
-        after_edge = self.widths([(10000.0, 2.0), (13000.001, 0.5)])
+        on_edge = self.widths([(10e-6, 2.0), (13e-6, 0.5)])
+        after_edge = self.widths([(10e-6, 2.0), (13.000001e-6, 0.5)])
         self.assertEqual(len(on_edge), 2)
         self.assertEqual(len(after_edge), 2)
         self.assertAlmostEqual(on_edge[1], after_edge[1], delta=0.1e-9)
