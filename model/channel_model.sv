@@ -56,20 +56,16 @@ module channel_model #(
     // A charge is taken at its own time inside the step: the step that holds it counts it for the
     // part of the step that follows. An event at a step's end then gives the same levels whether
     // it is seen before or after that step.
-    task add_charge(input real charge_fc);
+    task detector_event(input real charge_fc);
         arriving_fc += charge_fc;
         if (!sleeping)
             arriving_phase += charge_fc * ($realtime - step_start) / step_ns;
         ->wake;
     endtask
 
-    task detector_event(input real charge_fc);
-        add_charge(charge_fc);
-    endtask
-
     // self-test: full charge on the rising edge, slow return on the falling one
-    always @(posedge test_small) add_charge(test_small_fc);
-    always @(posedge test_large) add_charge(test_large_fc);
+    always @(posedge test_small) detector_event(test_small_fc);
+    always @(posedge test_large) detector_event(test_large_fc);
     always @(negedge test_small) begin returning_fc += test_small_fc; ->wake; end
     always @(negedge test_large) begin returning_fc += test_large_fc; ->wake; end
 
