@@ -289,17 +289,19 @@ C`` with the extracted csa:
    the end of a step and held half of it over that step, so an event that fell on a step's edge
    counted from 5 ns before or after its time, whichever of two Icarus processes ran first; the
    shared events all fall on the step grid. It also let MP2 return the new charge over the whole
-   step. On the slow_hot run's own parameters the pulse then measured 262.5 ns with the event on
-   the grid and 265.3 ns one nanosecond later. The model now returns the old level up to the
-   charge's time and the new one after it, and holds the jump for the part of the step after it
-   (``tests/test_model.py`` checks that an event on the grid and one a picosecond later give the
-   same width). Runs: 4.64, 4.33, 9.53 and 7.41 % at tt, slow_cold, slow_hot and fast_hot; kept.
-   The same model with a 5 ns step, every fit redone at that step, gave 10.07 % at slow_hot and
-   was not kept.
+   step. In Icarus, with the parameters of the slow_hot model run of revision 1c43e25, the pulse
+   measured 262.5 ns with the event on the grid and 265.3 ns one nanosecond later. The model now
+   returns the old level up to the charge's time and the new one after it, and holds the jump
+   for the part of the step after it (``tests/test_model.py`` checks that an event on the grid
+   and one a picosecond later give the same width within 0.1 ns). Runs: 4.64, 4.33, 9.53 and
+   7.41 % at tt, slow_cold, slow_hot and fast_hot, the same in the CI run of ef21ffe; kept. The
+   same model with a 5 ns step, every fit redone at that step, gave 10.07 % at slow_hot and was
+   not kept.
 
-The chain rerun at slow_hot with SH_OUT, SF_OUT, VTH, VREF_SH and node A saved split what is left.
-At the level of SH_OUT the model's pulse is about 24 ns narrower than the transistors' between
-the rising and falling trip points. About 2 mV of it at the falling trip point is the undershoot
+The chain rerun at slow_hot with SH_OUT, SF_OUT, VTH, VREF_SH and node A saved (model_chain of
+the slow_hot model run of revision 1c43e25, extracted csa, to 56 us) split what is left. At the
+level of SH_OUT the model's pulse is about 24 ns narrower than the transistors' between the
+rising and falling trip points (the fitted shaper run in Python on that run's parameters). About 2 mV of it at the falling trip point is the undershoot
 of the 2 fC event, which in the transistors is deeper early and shallower 3 us on than the
 fitted CR-RC gives: the comparator kicks VTH by up to 7 mV at each pulse, C_TH carries about a
 fifth of that to VREF_SH (1.4 mV), and by the shaper's equations a VREF_SH step reaches

@@ -178,10 +178,10 @@ pulse that only just reaches the threshold changes its width fastest with its ch
 noise excursions need more than the static threshold, so the noise count rate is an upper
 estimate.
 
-A rerun of model_chain at slow_hot with SH_OUT, SF_OUT, VTH and VREF_SH saved (revision 1c43e25)
-puts most of what is left in SH_OUT itself: between the rising and the falling trip points the
-model's shaper output, run in Python on that run's parameters, is about 24 ns narrower than the
-transistors'. The rerun shows the comparator kicking VTH by up to 7 mV at each pulse and, through
+A rerun of model_chain at slow_hot with SH_OUT, SF_OUT, VTH and VREF_SH saved (revision 1c43e25,
+extracted csa) puts most of what is left in SH_OUT itself: between the rising and the falling
+trip points the model's shaper output, run in Python on that run's parameters, is about 24 ns
+narrower than the transistors'. The rerun shows the comparator kicking VTH by up to 7 mV at each pulse and, through
 C_TH, VREF_SH by up to 1.4 mV, which reaches SH_OUT through the shaper's gain, and the follower
 settling in two parts; the model holds neither (doc/failures.rst).
 
@@ -198,11 +198,11 @@ of ef21ffe, which gave the same figures as its single runs. The table gives the 
 
 The model used to take every charge at the end of a step and hold half of it over that step. The
 shared events all fall on the 10 ns grid, so an event counted from 5 ns before or after its time,
-whichever of two Icarus processes ran first, and MP2 returned the new charge over the whole step;
-on the slow_hot parameters that made the 0.5 fC pulse 262.5 ns on the grid and 265.3 ns one
-nanosecond off it. The model now returns the old level up to the charge's time and the new level
-after it, and tests/test_model.py checks that an event on the grid and one a picosecond later give
-the same width within 0.1 ns.
+whichever of two Icarus processes ran first, and MP2 returned the new charge over the whole step.
+In Icarus, on the parameters of the slow_hot model run of 1c43e25, that made the 0.5 fC pulse
+262.5 ns on the grid and 265.3 ns one nanosecond off it. The model now returns the old level up to
+the charge's time and the new level after it, and tests/test_model.py checks that an event on
+the grid and one a picosecond later give the same width within 0.1 ns.
 
 The loss during the rise matters for events on the constant-current return. At fast_hot a 0.59 fC
 event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.9 mV, while the
