@@ -1,27 +1,18 @@
 noise: equivalent noise charge at the comparator input, with the real bias and references
-.include ../circuits/channel.spice
-.include detector.spice
+.include channel_bench.spice
 
-* supplies; IREF carries the unit AC value that .noise refers its input to
+* IREF carries the unit AC value that .noise refers its input to
 Vavdd AVDD 0 {vdd}
-Vdvdd DVDD 0 {dvdd}
-Iref AVDD IREF dc 1u ac 1
 
 * a 0.2 fC event near the count threshold gives the small-signal gain
-Xdet IN AVDD detector q=0.2f t0=3u period=10u count=1
-Rsmall TEST_SMALL 0 100
-Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
-Chit HIT 0 20f
+.param event_charge=0.2f event_start=3u event_period=10u event_count=1
 
 * poly resistor alone, to show that the kit's rppd model makes thermal noise
 Xrtest RTEST 0 0 rppd w=1u l=20u
 Irtest 0 RTEST dc 10u ac 1
 Btemp TEMPERATURE 0 V = temper
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 * output noise between SH_OUT and VTH, 100 Hz to 1 GHz; ngspice keeps vectors per plot, so the
 * figure crosses into the transient's plot as a variable

@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 """Pulse counts, pulse widths and CSA steps from a bench's wrdata file.
 
-Benches write `wrdata pulses.dat v(hit) v(xch.csa_out)` with wr_singlescale and wr_vecnames set, and
-this script prints the figures as `name = number`. Any missing, garbled or incomplete input is an
+Benches write `wrdata pulses.dat v(hit) v(xch.csa_out)` (and v(xch.ready) for startup) with
+wr_singlescale and wr_vecnames set, and this script prints the figures as `name = number`. Any missing, garbled or incomplete input is an
 error with a non-zero exit, never a zero.
 """
 
 import argparse
+import bisect
 import math
 import os
 import sys
 
 BASELINE_SPAN = 0.5e-6
 STEP_SPAN = 1.0e-6
+RAMP_SPAN = (0.3e-6, 0.8e-6)
+RESPONSE_SPAN = 10e-6
 
 
 class MeasureError(Exception):
@@ -85,6 +88,49 @@ def step_mv(time, wave, at):
     return 1000 * (sum(before) / len(before) - min(after))
 
 
+def settled_step_mv(time, wave, at):
+    """Baseline before `at` less the constant-current return extrapolated back to `at`, in mV.
+
+    MP2 returns a large step as a straight ramp, so a line fitted from 0.3 to 0.8 us after the
+    event and taken back to it gives the step without the ringing of the first 100 ns."""
+    before = [v for t, v in zip(time, wave) if at - BASELINE_SPAN <= t < at]
+    ramp = [(t - at, v) for t, v in zip(time, wave) if at + RAMP_SPAN[0] <= t <= at + RAMP_SPAN[1]]
+    if not before or len(ramp) < 3:
+        raise MeasureError(f"the waveform does not cover the step at {at:g} s")
+    mean_t = sum(t for t, _ in ramp) / len(ramp)
+    mean_v = sum(v for _, v in ramp) / len(ramp)
+    spread = sum((t - mean_t) ** 2 for t, _ in ramp)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in ramp) / spread
+    return 1000 * (sum(before) / len(before) - (mean_v - slope * mean_t))
+
+
+def deviation_mv(time, wave, start, stop, span=1e-6):
+    """Largest distance of the wave from its own moving average over span, from start to stop, in mV.
+
+    An oscillation shows in full, while a slow settling moves the average with the wave."""
+    if start - span / 2 < time[0] or stop + span / 2 > time[-1] or stop <= start:
+        raise MeasureError(f"the waveform does not cover {start:g} to {stop:g} s with {span / 2:g} s on each side")
+    area = [0.0]
+    for index in range(1, len(time)):
+        area.append(area[-1] + 0.5 * (wave[index] + wave[index - 1]) * (time[index] - time[index - 1]))
+
+    def integral(t):
+        index = bisect.bisect_left(time, t)
+        if index == 0:
+            return area[0]
+        t0, t1 = time[index - 1], time[index]
+        v0 = wave[index - 1]
+        v = v0 + (wave[index] - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v0
+        return area[index - 1] + 0.5 * (v0 + v) * (t - t0)
+
+    worst = 0.0
+    for t, v in zip(time, wave):
+        if start <= t <= stop:
+            average = (integral(t + span / 2) - integral(t - span / 2)) / span
+            worst = max(worst, abs(v - average))
+    return 1000 * worst
+
+
 def sort_into(found, windows):
     """Pulses in each (start, end) window by rising edge, and the number outside every window."""
     counts = [0] * len(windows)
@@ -110,7 +156,37 @@ def events(waves, level, first, period, count):
         if fall is None:
             raise MeasureError(f"the pulse that rose at {rise:g} s has not ended when the run stops")
         figures.append(("pulse_width_us", 1e6 * (fall - rise)))
-    figures.append(("csa_step_mv", step_mv(time, waves["csa_out"], first)))
+    settled = settled_step_mv(time, waves["csa_out"], first)
+    figures.append(("csa_step_mv", settled))
+    figures.append(("csa_overshoot_mv", step_mv(time, waves["csa_out"], first) - settled))
+    return figures
+
+
+def startup(waves, level, ramp_end, event, delay):
+    """A supply ramp, a small event `delay` after READY rises and a large one at `event`.
+
+    counted_once is 1 when the large event's window holds exactly one pulse and no pulse lies
+    outside both windows; small_counted is 1 when the small event's window holds exactly one."""
+    time, hit, ready = waves["time"], waves["hit"], waves["ready"]
+    if time[-1] < event + RESPONSE_SPAN:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the last window closes")
+    rises = [rise for rise, _ in pulses(time, ready, 0.5 * max(ready)) if rise > time[0]]
+    if not rises:
+        raise MeasureError("READY never rises")
+    release = rises[0]
+    small = (release + delay, release + delay + RESPONSE_SPAN)
+    if small[1] > event:
+        raise MeasureError(f"READY rises at {release:g} s, too late for the small event's window before {event:g} s")
+    found = pulses(time, hit, level)
+    counts, outside = sort_into(found, [small, (event, event + RESPONSE_SPAN)])
+    figures = [("counted_once", int(counts[1] == 1) - outside),
+               ("small_counted", int(counts[0] == 1)),
+               ("release_us", 1e6 * release),
+               ("csa_out_swing_mv", deviation_mv(time, waves["csa_out"], ramp_end, release))]
+    for rise, fall in found:
+        if fall is None:
+            raise MeasureError(f"the pulse that rose at {rise:g} s has not ended when the run stops")
+        figures.append(("pulse_width_us", 1e6 * (fall - rise)))
     return figures
 
 
@@ -142,6 +218,10 @@ def main(argv=None):
     chain.add_argument("first", type=float)
     chain.add_argument("period", type=float)
     chain.add_argument("count", type=int)
+    start = commands.add_parser("startup", help="a supply ramp, a small event after READY and a large event")
+    start.add_argument("--ramp-end", type=float, required=True, help="time at which AVDD reaches its level")
+    start.add_argument("--event", type=float, required=True, help="time of the large event")
+    start.add_argument("--delay", type=float, required=True, help="small event's delay after READY rises")
     test = commands.add_parser("selftest", help="a detector reference event, then both test lines")
     test.add_argument("--reference", type=float, required=True, help="time of the detector event")
     test.add_argument("--charge", type=float, required=True, help="its charge in fC")
@@ -156,10 +236,14 @@ def main(argv=None):
             if "SIGNOFF_DVDD" not in os.environ:
                 raise MeasureError("no --level and no SIGNOFF_DVDD")
             level = float(os.environ["SIGNOFF_DVDD"]) / 2
-        waves = read_waves(args.data, ["hit", "csa_out"])
-        if args.command == "events":
+        if args.command == "startup":
+            waves = read_waves(args.data, ["hit", "csa_out", "ready"])
+            figures = startup(waves, level, args.ramp_end, args.event, args.delay)
+        elif args.command == "events":
+            waves = read_waves(args.data, ["hit", "csa_out"])
             figures = events(waves, level, args.first, args.period, args.count)
         else:
+            waves = read_waves(args.data, ["hit", "csa_out"])
             figures = selftest(waves, level, args.reference, args.small, args.large, args.end, args.charge)
     except MeasureError as error:
         print(f"pulses.py: {error}", file=sys.stderr)

@@ -1,23 +1,14 @@
 recovery: count threshold of a second event at several delays after a 2 fC event
-.include ../circuits/channel.spice
-.include detector.spice
+.include channel_bench.spice
 
-.param first=2f second=0.2f delay=1u
 Vavdd AVDD 0 {vdd}
-Vdvdd DVDD 0 {dvdd}
-Iref AVDD IREF 1u
 
 * first event at 0.5 us from the detector, the second one delay later with the same pulse shape
-Xdet IN AVDD detector q={first} t0=0.5u period=100u count=1
+.param second=0.2f delay=1u
+.param event_charge=2f event_start=0.5u event_period=100u event_count=1
 Isecond AVDD IN pulse(0 {second/4n} {0.5u + delay} 2n 2n 2n 100u 1)
-Rsmall TEST_SMALL 0 100
-Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
-Chit HIT 0 20f
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 * search state lives in variables, because every tran makes a new plot
 save v(hit) v(dvdd) v(xch.xbias.vbg) v(xch.por)
@@ -31,10 +22,10 @@ foreach delay_us 0 1 1.5 2 2.5 3 4 5 6 8
   set low = 0
   set high = 2
   if $delay_us > 0
-    alterparam first = 2e-15
+    alterparam event_charge = 2e-15
     let seconds = $delay_us*1e-6
   else
-    alterparam first = 0
+    alterparam event_charge = 0
     let seconds = 1e-6
   end
   alterparam delay = $&seconds

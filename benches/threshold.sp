@@ -1,22 +1,12 @@
 threshold: input charge at which HIT just fires, bisected on one mismatch sample
-.include ../circuits/channel.spice
-.include detector.spice
+.include channel_bench.spice
 
-.param charge=0.2f
 Vavdd AVDD 0 {vdd}
-Vdvdd DVDD 0 {dvdd}
-Iref AVDD IREF dc 1u ac 1
 
 * one event at 0.2 us; each run starts from the operating point, at rest
-Xdet IN AVDD detector q={charge} t0=0.2u period=10u count=1
-Rsmall TEST_SMALL 0 100
-Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
-Chit HIT 0 20f
+.param event_charge=0.2f event_start=0.2u event_period=10u event_count=1
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 klu rshunt=1e12
+.options method=gear reltol=1e-4 klu
 .control
 * ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
 * joins its words, so every test compares two plain vectors
@@ -34,7 +24,7 @@ repeat 7
   let middle = ($low + $high)/2
   set middle = "$&middle"
   let coulomb = middle*1e-15
-  alterparam charge = $&coulomb
+  alterparam event_charge = $&coulomb
   reset
   tran 5n 1.4u
   let level = 0.5*vecmax(v(dvdd))

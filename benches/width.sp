@@ -1,22 +1,12 @@
 width: comparator pulse against the charge of one event, 0.3 to 3 fC
-.include ../circuits/channel.spice
-.include detector.spice
+.include channel_bench.spice
 
-.param charge=2f
 Vavdd AVDD 0 {vdd}
-Vdvdd DVDD 0 {dvdd}
-Iref AVDD IREF 1u
 
 * one event at 0.5 us; each charge is a run of its own from the operating point
-Xdet IN AVDD detector q={charge} t0=0.5u period=10u count=1
-Rsmall TEST_SMALL 0 100
-Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
-Chit HIT 0 20f
+.param event_charge=2f event_start=0.5u event_period=10u event_count=1
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.sh_out) v(xch.xbias.vbg) v(xch.por)
 set wr_singlescale
@@ -25,7 +15,7 @@ set wr_vecnames
 * the charge goes into each file as a column, so a file stands on its own
 foreach fc 0.3 0.4 0.5 0.75 1 1.5 2 2.5 3
   let coulomb = $fc*1e-15
-  alterparam charge = $&coulomb
+  alterparam event_charge = $&coulomb
   reset
   tran 20n 4u
   let charge_fc = 0*time + $fc

@@ -1,0 +1,13 @@
+* V_BG guard, included in a deck's control section after its transient
+* The bandgap's zero-current state and a failed operating point, which falls back to a transient
+* one and can leave POR up, are both solutions; bandgap_ok is 1 only when V_BG stayed within 1.1
+* to 1.3 V from guard_from to guard_to and POR started low.
+meas tran v_bg_low min v(xch.xbias.vbg) from=$guard_from to=$guard_to
+meas tran v_bg_high max v(xch.xbias.vbg) from=$guard_from to=$guard_to
+meas tran por_start find v(xch.por) at=0
+set bandgap_ok = 0
+if (v_bg_low ge 1.1) & (v_bg_high le 1.3) & (por_start lt 0.3)
+  set bandgap_ok = 1
+else
+  echo "$deck: V_BG left 1.1 to 1.3 V ($&v_bg_low to $&v_bg_high V) or POR started at $&por_start V, no figure"
+end

@@ -1,0 +1,24 @@
+* The channel on its bench: DVDD, the reference current, the detector, the test-line drivers and
+* the HIT load. A deck includes this file, then sets its own AVDD and the parameters below that
+* it changes; the last .param of a name wins.
+.include ../circuits/channel.spice
+.include detector.spice
+
+.param iref=1u
+.param event_charge=0 event_start=10u event_period=10u event_count=0
+.param small_rise=1 small_high=10u large_rise=1 large_high=10u
+
+Vdvdd DVDD 0 {dvdd}
+Iref AVDD IREF dc {iref} ac 1
+
+* detector, cathode on AVDD
+Xdet IN AVDD detector q={event_charge} t0={event_start} period={event_period} count={event_count}
+
+* test lines from DVDD-level drivers through 100 Ohm; a rise at 1 s stays low
+Vsmall SMALL_DRIVE 0 pulse(0 {dvdd} {small_rise} 2n 2n {small_high} 1 1)
+Vlarge LARGE_DRIVE 0 pulse(0 {dvdd} {large_rise} 2n 2n {large_high} 1 1)
+Rsmall SMALL_DRIVE TEST_SMALL 100
+Rlarge LARGE_DRIVE TEST_LARGE 100
+
+Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Chit HIT 0 20f
