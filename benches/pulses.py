@@ -219,7 +219,9 @@ def main(argv=None):
     chain.add_argument("period", type=float)
     chain.add_argument("count", type=int)
     start = commands.add_parser("startup", help="a supply ramp, a small event after READY and a large event")
-    start.add_argument("--ramp-end", type=float, required=True, help="time at which AVDD reaches its level")
+    ramp = start.add_mutually_exclusive_group(required=True)
+    ramp.add_argument("--ramp-end", type=float, help="time at which AVDD reaches its level")
+    ramp.add_argument("--ramp-start", type=float, help="time at which AVDD starts a ramp of SIGNOFF_RAMP seconds")
     start.add_argument("--event", type=float, required=True, help="time of the large event")
     start.add_argument("--delay", type=float, required=True, help="small event's delay after READY rises")
     test = commands.add_parser("selftest", help="a detector reference event, then both test lines")
@@ -237,8 +239,13 @@ def main(argv=None):
                 raise MeasureError("no --level and no SIGNOFF_DVDD")
             level = float(os.environ["SIGNOFF_DVDD"]) / 2
         if args.command == "startup":
+            ramp_end = args.ramp_end
+            if ramp_end is None:
+                if "SIGNOFF_RAMP" not in os.environ:
+                    raise MeasureError("--ramp-start and no SIGNOFF_RAMP")
+                ramp_end = args.ramp_start + float(os.environ["SIGNOFF_RAMP"])
             waves = read_waves(args.data, ["hit", "csa_out", "ready"])
-            figures = startup(waves, level, args.ramp_end, args.event, args.delay)
+            figures = startup(waves, level, ramp_end, args.event, args.delay)
         elif args.command == "events":
             waves = read_waves(args.data, ["hit", "csa_out"])
             figures = events(waves, level, args.first, args.period, args.count)

@@ -66,7 +66,10 @@ listed in ``signoff/pending``.
      - serious
      - Windows only as long as the pulses need (20 us idle, 2 us hit, 30 us return). The
        datasheet gives the chance of a clean pass against source activity.
-     - Not built yet: ``sequencer_sim`` with and without background events.
+     - ``sequencer_sim`` (row ``sequencer_bench``): directed channels, one of them with an
+       event in the idle window, and 300 sequences at each of five background rates, each
+       sequence's flags predicted from its event times; the pass probability against rate is
+       in the datasheet.
    * - 7
      - The discharge during the rise is 7 to 12 %, not 2 %, and a faster rise at fast_hot
        stretches the spread of the CSA step to about 16 %.
@@ -78,7 +81,9 @@ listed in ``signoff/pending``.
        small event inside it is lost.
      - minor
      - Stated in the budget; the model counts it.
-     - Not built yet: the ``model`` bench (``count_loss_pct``).
+     - ``model`` bench at every corner: the 16 shared events hold small events 1.5, 2 and 3 us
+       after 2 fC (rows ``model_count`` and ``model_width``), and the Poisson run gives
+       ``model_count_loss`` (stretch row, 8 %).
    * - 9
      - No row holds the count threshold itself. A threshold of 0.43 fC, or of 0.1 fC, passes
        every other row, because the chain and startup runs inject 2 fC and transients are
@@ -181,3 +186,112 @@ reading the plan and the first cut's netlists and waveforms. These rows carry on
      - ``csa_phase_margin`` on the extracted csa (``signoff/csa.toml``) and in the channel;
        ``shaper_phase_margin``. Both loops also showed a second, positive loop through a
        reference with the real bias (``doc/failures.rst``).
+
+Third review
+------------
+
+Runs at the review of the signed-off channel (csa extracted) showed that a 1 mV AVDD step counts,
+that IREF 15 % high leaves the channel silent at slow_cold, and that the csa oscillates through its
+reset loop at every start-up. The plan gained a filtered detector bias DET, a new reset, an IREF
+range and a bit extractor. A reviewer who had no part in the change read it against the
+specification by reading and arithmetic, and the circuits, the extracted csa and its waveforms were
+read for smaller faults. These rows carry on the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The detector's cathode sat on AVDD, so 1 mV of AVDD within the shaping band is 1 fC at
+       IN. At tt a +1 mV AVDD step with 100 ns edges and its return gave a stray pulse on each
+       edge; with the cathode on a quiet node, 10 mV gave none.
+     - serious
+     - DET, a filtered cathode bias output, with a bypass while the channel is held. Every bench
+       puts the detector between IN and DET.
+     - ``supply_step`` at every corner (row ``supply_step``): AVDD steps of +-20 mV and a 5 mV
+       1 MHz sine at rest count nothing, then 2 fC counts once.
+   * - 19
+     - IREF 15 % high silences the channel. READY waited for a bandgap unit to out-sink 0.8
+       IREF; at slow_cold with 1.15 to 1.25 uA it never did, and HIT stayed low with no other
+       symptom than a failed self-test.
+     - serious
+     - IREF range of 0.75 to 1.25 uA; READY's check TBD_READY_FIX.
+     - ``startup_iref_low`` and ``startup_iref_high`` at every corner (both events counted);
+       threshold and supply current at both ends in ``doc/crossings.rst``.
+   * - 20
+     - The reset loop oscillates. XMRST closed the loop around Cf with a feedback factor near
+       1, and with POR between 2.1 and 2.4 V its margin was negative (extracted, tt). CSA_OUT
+       swung 1.8 V at 17 to 26 MHz at every corner, forward-biased MP2's drain and lifted VCOM
+       to 1.34 V, so SH_OUT was still about 7 mV low when HIT was released. Several MOhm in
+       series with the switch would not help: a resistor R across Cf puts a zero at
+       1/(2 pi R Cf) near the crossover, and only about 30 MOhm keeps the loss under 7 degrees.
+     - serious
+     - IN and CSA_OUT return to VCOM through separate switches that open while the comparator is
+       held, so the feedback factor never exceeds Cf / (C_in + Cf).
+     - Every startup deck prints CSA_OUT's largest distance from its own 1 us moving average
+       from the end of the ramp to READY (rows ``startup_swing`` and ``startup_slow_swing``,
+       under 50 mV) and counts a 0.3 fC event 5 us after READY rises (``*_small`` rows);
+       ``csa_phase_margin`` unchanged.
+   * - 21
+     - A DET bypass timed by POR fails the slow ramp. POR does not fire on a 100 us ramp, so DET
+       would end it 2 V below AVDD and drive 20 nA into IN, four times what MP2 returns.
+     - serious
+     - The bypass is held until shortly before READY, and a comparator on AVDD - DET closes it
+       again and clears READY's timer.
+     - ``startup_slow`` with DET at every corner; 1 ms ramps in ``make crossings``.
+   * - 22
+     - At IREF = 1.25 uA the channel draws about 204 uA, over the 200 uA row, because most bias
+       currents scale with IREF.
+     - minor
+     - The supply row stays at IREF = 1 uA, as the specification sets it at typical; the
+       datasheet gives both ends.
+     - ``idle`` (row ``supply_current``); idle at both ends in ``doc/crossings.rst``.
+   * - 23
+     - The circuit fault ``feedback_leg`` (a 20 times slip in the return current) stopped the
+       model bench's fit instead of moving a model figure, while the specification wants one
+       circuit fault to move a figure of the model.
+     - serious
+     - TBD_MODEL_FIX
+     - Row ``model_threshold`` at every corner and the planted fault TBD_FAULT, which it
+       catches.
+   * - 24
+     - Every deck holding the csa set a 1 TOhm shunt on every node. It hid nothing then (the
+       extracted csa's 80 nets without a DC path are resistor bodies), but it would hide a
+       floating gate.
+     - minor
+     - Only the decks that start from AVDD = 0 V keep a shunt, and say why; the others run
+       without one.
+     - Every CI bench; the startup decks carry the reason beside their shunt.
+   * - 25
+     - The drawn csa's matching fell short of its plan. MN2 sat 1.0 um above the centroid of MN1,
+       MP3A and MP2 were drawn source-left and MP3B source-right, the input pair was
+       interdigitated in one row, the folding sinks had no dummies, no ring surrounded the
+       devices on IN, and antenna rules were not run.
+     - minor
+     - TBD_LAYOUT_FIX
+     - ``signoff/csa.toml`` (drc, lvs, pex, ``csa_phase_margin``); TBD_ANTENNA.
+   * - 26
+     - ``csa_step_mv`` read the peak of the step's ringing, about 7 % above the settled step, so
+       the spread printed (7.1 %) was not that of the settled step (8.4 %).
+     - minor
+     - The figure is the constant-current return extrapolated back to the event, and the
+       overshoot is printed beside it (``csa_overshoot_mv``).
+     - ``chain`` rows ``csa_step_*`` and the goal ``csa_step_spread_pct``;
+       ``tests/test_pulses.py``.
+   * - 27
+     - Health tests at SP 800-90B's false-alarm rate of 2^-20 per sample latch a perfect source
+       off: the bit repetition test fires every 25 s at 83 kbit/s.
+     - serious
+     - A failure latches only at a rate near 2^-40, or when a 2^-20 failure repeats.
+     - Not built yet (bit extraction, listed in ``signoff/pending``).
+   * - 28
+     - Raw-sample health tests need the raw samples' entropy: intervals carry about 6.6 bits
+       at 100 kevents/s with 100 ns ticks, and cutoffs set from the bits' entropy never fire.
+     - minor
+     - Tests on the intervals reduced to 8 bits, with their own cutoffs.
+     - Not built yet (bit extraction, listed in ``signoff/pending``).

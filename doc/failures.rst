@@ -135,6 +135,21 @@ over a ratio of rppd, so that only Cf moves the threshold, and more current in t
 above, so both are expected to be needed. The figures come from the sign-off run of this revision
 (schematic, `signoff run signoff/channel.toml`).
 
+Attempt 3 changed the design rather than the trim. VTH - VREF_SH now comes from a bandgap over a
+ratio of rppd (V_BG R_TH / R_SET), so only the chain moves the threshold. The csa's folding sinks
+got source degeneration and the input pair a shorter, wider gate, which took the ENC at tt from
+189 e to 153 e. The comparator's and shaper's input pairs grew to 200 and 300 um2. R_TH was then
+set for about 0.23 fC at tt. The clean-clone CI run of this revision, with the extracted csa,
+measured 0.230 fC (sigma 0.0039 fC) and a threshold over noise of 9.51 (sigma 0.14) at tt over 30
+samples, and 0.254 fC (sigma 0.0042 fC) at slow_cold over the 16 samples it completed before it
+was stopped. A separate run of all 30 samples at slow_cold (``signoff sim signoff/channel.toml threshold
+--corner slow_cold``, extracted csa) gave a mean plus 3 sigma of 0.267 fC, sigma 0.0046 fC, and
+11.02 times the noise, with every sample's operating point converged. A run of eight samples at fast_hot (``signoff sim signoff/channel.toml threshold
+--corner fast_hot --samples 8``, extracted csa) gave 0.210 fC, sigma 0.0034 fC, and 7.32 times the
+noise at mean less 3 sigma, and the nominal die at the fast_hot_low crossing gave 0.209 fC and 7.6.
+Both window rows are met with a wide margin wherever they were run. slow_hot with mismatch was not
+run.
+
 Shaper loop bench: no plain return ratio on the real references
 ---------------------------------------------------------------
 Once ``shaper_loop`` took VREF_SH from the bias block, the loop opened at the amplifier's
@@ -194,21 +209,6 @@ charge as about 10 nA. The planted fault is now the gate of that device wired to
 returns within tens of nanoseconds, and selftest_run counts a hit after the falling edge of
 TEST_LARGE at every corner (extracted csa, the fault check of ``signoff run
 signoff/channel.toml --only faults`` on a clean clone).
-
-Attempt 3 changed the design rather than the trim. VTH - VREF_SH now comes from a bandgap over a
-ratio of rppd (V_BG R_TH / R_SET), so only the chain moves the threshold. The csa's folding sinks
-got source degeneration and the input pair a shorter, wider gate, which took the ENC at tt from
-189 e to 153 e. The comparator's and shaper's input pairs grew to 200 and 300 um2. R_TH was then
-set for about 0.23 fC at tt. The clean-clone CI run of this revision, with the extracted csa,
-measured 0.230 fC (sigma 0.0039 fC) and a threshold over noise of 9.51 (sigma 0.14) at tt over 30
-samples, and 0.254 fC (sigma 0.0042 fC) at slow_cold over the 16 samples it completed before it
-was stopped. A separate run of all 30 samples at slow_cold (``signoff sim signoff/channel.toml threshold
---corner slow_cold``, extracted csa) gave a mean plus 3 sigma of 0.267 fC, sigma 0.0046 fC, and
-11.02 times the noise, with every sample's operating point converged. A run of eight samples at fast_hot (``signoff sim signoff/channel.toml threshold
---corner fast_hot --samples 8``, extracted csa) gave 0.210 fC, sigma 0.0034 fC, and 7.32 times the
-noise at mean less 3 sigma, and the nominal die at the fast_hot_low crossing gave 0.209 fC and 7.6.
-Both window rows are met with a wide margin wherever they were run. slow_hot with mismatch was not
-run.
 
 Bandgap: start-up oscillation, operating point and margin
 ---------------------------------------------------------

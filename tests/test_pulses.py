@@ -225,6 +225,27 @@ class Startup(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertIn("never rises", err)
 
+    def test_ramp_from_the_corner(self):
+        write_startup(self.data, 220e-6, train([125.1e-6, 200.1e-6], 0.4e-6), 120e-6, lambda t: 1.2)
+        argv = ["--data", self.data, "--level", "0.6", "startup", "--ramp-start", "2e-6",
+                "--event", "200e-6", "--delay", "5e-6"]
+        saved = os.environ.pop("SIGNOFF_RAMP", None)
+        try:
+            code, _, err = run(argv)
+            self.assertNotEqual(code, 0)
+            self.assertIn("SIGNOFF_RAMP", err)
+            os.environ["SIGNOFF_RAMP"] = "100e-6"
+            code, figures, _ = run(argv)
+            self.assertEqual(code, 0)
+            self.assertEqual(figures["small_counted"], [1])
+            os.environ["SIGNOFF_RAMP"] = "150e-6"
+            code, _, err = run(argv)
+            self.assertNotEqual(code, 0)
+        finally:
+            os.environ.pop("SIGNOFF_RAMP", None)
+            if saved is not None:
+                os.environ["SIGNOFF_RAMP"] = saved
+
     def test_missing_ready_column(self):
         write_waves(self.data, 220e-6, train([], 0), lambda t: 1.2)
         code, _, err = run(["--data", self.data, "--level", "0.6", "startup", "--ramp-end", "12e-6",
