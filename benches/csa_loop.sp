@@ -26,9 +26,7 @@ Iprobe 0 INN dc 0 ac 0
 Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
 Xsh AVDD 0 SF_OUT SH_OUT VREF_SH IB_SH shaper
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set noaskquit
 op

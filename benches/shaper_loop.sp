@@ -32,9 +32,7 @@ Ibreak 0 SH_AMP dc 0 ac 0
 Xcmp AVDD DVDD 0 SH_OUT VTH HIT IB_CMP POR READY comparator
 CHIT HIT 0 20f
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where the sparse solver's gmin stepping failed; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 op
 let v_bg = v(xbias.vbg)
