@@ -33,6 +33,9 @@ LOSS_EVENTS = 20000
 LOSS_MEAN_GAP = 10e-6
 LOSS_SEED = 1
 
+# decks that hold the whole channel, POR included
+CHANNEL_DECKS = ("model_csa", "model_selftest", "model_noise", "model_chain")
+
 
 def run_model(folder, name, parameters, events):
     """Build the model with these parameters in folder, run it in Icarus on (time s, charge fC)
@@ -74,7 +77,8 @@ class Bench:
         return os.path.join(self.folder, name)
 
     def spice(self, name, values=None):
-        """Fill in a deck from benches/, run it in ngspice and return its echoed figures."""
+        """Fill in a deck from benches/, run it in ngspice and return its echoed figures. A deck of
+        the whole channel must show that POR started low."""
         with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
             deck = handle.read()
         fields = {"header": self.header, "netlist": self.netlist, "root": ROOT, **(values or {})}
@@ -99,7 +103,7 @@ class Bench:
                      "Timestep too small", "timestep too small"):
             if sign in text:
                 raise MeasureError(f"{name}: ngspice reports '{sign}' ({name}.log)")
-        return modelfit.log_figures(text, name)
+        return modelfit.log_figures(text, name, power_on=name in CHANNEL_DECKS)
 
     def model(self, name, parameters, events):
         """Run the model on (time s, charge fC) events in Icarus and return its HIT pulses in s."""
@@ -121,16 +125,14 @@ def extract(bench):
     # CSA: return slope, then its small-signal tail, then Cf and the loss during the rise
     rest = modelfit.mean(time, csa, LARGE_AT - 0.5e-6, LARGE_AT)
     drop = [rest - v for v in csa]
-    linear_end = LARGE_AT + 0.3e-6
-    while modelfit.value_at(time, drop, linear_end + 20e-9) > 0.12 and linear_end < LARGE_AT + 1.5e-6:
-        linear_end += 20e-9
-    slope = -1e-6 * modelfit.slope(time, drop, LARGE_AT + 0.3e-6, linear_end)
+    slope = -1e-6 * modelfit.slope(time, drop, *modelfit.return_window(time, drop, LARGE_AT))
 
     small_rest = modelfit.mean(time, csa, SMALL_AT - 0.5e-6, SMALL_AT)
     small_drop = [small_rest - v for v in csa]
-    early = 1000 * modelfit.value_at(time, small_drop, SMALL_AT + 0.3e-6)
-    late = 1000 * modelfit.value_at(time, small_drop, SMALL_AT + 0.9e-6)
-    tail_ns = modelfit.tail_time_constant(early, late, 600.0, slope)
+    first, second = modelfit.tail_samples(time, small_drop, SMALL_AT)
+    early = 1000 * modelfit.value_at(time, small_drop, first)
+    late = 1000 * modelfit.value_at(time, small_drop, second)
+    tail_ns = modelfit.tail_time_constant(early, late, 1e9 * (second - first), slope)
     tail_mv = slope * tail_ns
 
     large_mv = modelfit.event_step(time, drop, LARGE_AT, tail_mv, tail_ns)
@@ -224,12 +226,15 @@ def extract(bench):
     rise_delay, fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
                                                         rise_trip, fall_trip, LARGE_AT)
 
-    # The fall delay depends on how fast SH_OUT falls, so it is taken at the 2 fC and the small
-    # event's slopes and carried between them as d0 + k / sqrt(slope).
+    # The fall delay depends on how fast SH_OUT falls, so it is taken at the 2 fC event's slope and
+    # at the smallest counted pulse's, and carried between them as d0 + k / sqrt(slope). That pulse
+    # is the 0.3 fC event's, or the small test step's where the threshold lies above 0.3 fC.
+    counted_small = any(SMALL_AT < rise < SMALL_AT + 1.5e-6 for rise, _ in pulses(time, waves["hit"], bench.level))
+    small_pulse_at = SMALL_AT if counted_small else TEST_AT
     _, small_fall_delay = modelfit.comparator_delays(time, channel_sh, waves["hit"], bench.level,
-                                                     rise_trip, fall_trip, SMALL_AT)
+                                                     rise_trip, fall_trip, small_pulse_at)
     slopes = []
-    for at in (LARGE_AT, SMALL_AT):
+    for at in (LARGE_AT, small_pulse_at):
         fall = [f for r, f in pulses(time, waves["hit"], bench.level) if r > at][0]
         slopes.append(1000 * modelfit.falling_slope(time, channel_sh, fall_trip, fall))
     fall_base_ns, fall_slope_ns = modelfit.fall_law(slopes, [1e9 * fall_delay, 1e9 * small_fall_delay])
@@ -268,6 +273,7 @@ def extract(bench):
     bench.figure("comparator_rise_delay_ns", 1e9 * rise_delay)
     bench.figure("comparator_fall_delay_ns", 1e9 * fall_delay)
     bench.figure("comparator_small_fall_delay_ns", 1e9 * small_fall_delay)
+    bench.figure("small_pulse_at_us", 1e6 * small_pulse_at)
     bench.figure("falling_slope_2fc_mv_per_ns", slopes[0])
     bench.figure("falling_slope_small_mv_per_ns", slopes[1])
     bench.figure("small_sh_peak_mv", small_peak)

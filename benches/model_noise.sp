@@ -5,12 +5,16 @@ model_noise: noise at the comparator input, .noise at the operating point
 
 Vavdd AVDD 0 {vdd}
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 op
 let v_bg = v(xch.xbias.vbg)
 echo "v_bg_low = $&v_bg"
 echo "v_bg_high = $&v_bg"
+let por_start = v(xch.por)
+echo "por_start_v = $&por_start"
 noise v(xch.sh_out, xch.vth) Iref dec 20 1k 1g
 setplot noise1
 set wr_singlescale

@@ -8,9 +8,11 @@ Vavdd AVDD 0 {vdd}
 * TEST_LARGE rises at 2 us
 .param large_rise=2u large_high=100u
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
+* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(hit) v(xch.csa_out) v(xch.xbias.vbg)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por)
 tran 10n 3.5u
 set wr_singlescale
 set wr_vecnames
@@ -18,6 +20,8 @@ meas tran v_bg_low min v(xch.xbias.vbg) from=0.5u to=3.5u
 meas tran v_bg_high max v(xch.xbias.vbg) from=0.5u to=3.5u
 echo "v_bg_low = $&v_bg_low"
 echo "v_bg_high = $&v_bg_high"
+meas tran por_start find v(xch.por) at=0
+echo "por_start_v = $&por_start"
 wrdata model_selftest.dat v(hit) v(xch.csa_out)
 .endc
 .end

@@ -16,8 +16,11 @@ STEP_DELAYS = (100e-9, 150e-9, 200e-9, 250e-9, 300e-9)
 
 # ngspice logs and model output
 
-def log_figures(text, name):
-    """Figures echoed as 'name = number' in an ngspice log; V_BG must have stayed in 1.1 to 1.3 V."""
+def log_figures(text, name, power_on=False):
+    """Figures echoed as 'name = number' in an ngspice log; V_BG must have stayed in 1.1 to 1.3 V.
+
+    With power_on, a deck of the whole channel must also echo POR at the start as por_start_v,
+    below 0.3 V: a failed operating point falls back to a transient one, which can leave POR up."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -32,6 +35,11 @@ def log_figures(text, name):
     if not (figures["v_bg_low"] >= 1.1 and figures["v_bg_high"] <= 1.3):
         raise MeasureError(f"{name}: V_BG left 1.1 to 1.3 V "
                            f"({figures['v_bg_low']:.4f} to {figures['v_bg_high']:.4f} V)")
+    if power_on:
+        if "por_start_v" not in figures:
+            raise MeasureError(f"{name}: the log gives no por_start_v")
+        if not figures["por_start_v"] < 0.3:
+            raise MeasureError(f"{name}: POR started at {figures['por_start_v']:.3f} V, so the operating point failed")
     return figures
 
 
@@ -96,11 +104,65 @@ def slope(time, wave, start, end):
 
 # MP2 return
 
+def falls_to(time, wave, level, start, end):
+    """First time in start to end at which the wave has fallen to level, or None."""
+    if value_at(time, wave, start) <= level:
+        return start
+    for index in range(1, len(time)):
+        if start < time[index] <= end and wave[index] <= level:
+            if time[index - 1] < start:
+                before = value_at(time, wave, start)
+                return start + (level - before) * (time[index] - start) / (wave[index] - before)
+            return crossing(time, wave, index, level)
+    return None
+
+
+def return_window(time, drop, at, level=0.12, settled=100e-9, start=300e-9, span=300e-9, last=1.5e-6,
+                  grid=20e-9, least=60e-9):
+    """Window (s) of the constant-current return of a large step at `at`, from its drop (V).
+
+    It ends at the last point of a grid from `settled` after the event at which the drop is still
+    above level one grid step on, at most `last` after the event. It starts `start` after the
+    event, or up to `span` before its end where the step returns sooner, but never before
+    `settled`, while CSA_OUT still rises and rings."""
+    steps = 0
+    while value_at(time, drop, at + settled + (steps + 1) * grid) > level and settled + steps * grid < last:
+        steps += 1
+    end = at + settled + steps * grid
+    begin = min(at + start, max(at + settled, end - span))
+    if end - begin < least:
+        raise MeasureError(f"the large step falls to {1000 * level:g} mV {1e9 * (end - at):.0f} ns after "
+                           f"the event, which leaves no constant-current return to fit")
+    return begin, end
+
+
+def tail_samples(time, drop, at, floor=5e-3, settled=100e-9, early=300e-9, gap=600e-9, ratio=20.0):
+    """Two times (s) on the decay of a small step at `at`, from its drop (V), for its tail time constant.
+
+    The first is `early` after the event and the second `gap` later. Where the step decays faster,
+    the first comes forward to where the drop falls to floor, never before `settled`, and the second
+    to where the drop falls to a ratio-th of its level at the first."""
+    first = falls_to(time, drop, floor, at + settled, at + early)
+    first = at + early if first is None else first
+    second = falls_to(time, drop, value_at(time, drop, first) / ratio, first, first + gap)
+    return first, first + gap if second is None else second
+
+
 def csa_return(start_mv, t_ns, tail_mv, tail_ns):
     """Exact solution of dV/dt = -(V_tail / tau_tail) (1 - exp(-V/V_tail)) after t_ns, as in the model.
 
     A negative t_ns runs it backwards, which takes a late sample back to the event."""
-    inner = 1.0 + math.expm1(start_mv / tail_mv) * math.exp(-t_ns / tail_ns)
+    ratio = start_mv / tail_mv
+    if ratio > 700:
+        # exp(ratio) would overflow; the same law in the level less its constant-current fall
+        fallen = ratio - t_ns / tail_ns
+        if fallen >= 0:
+            return tail_mv * (fallen + math.log1p(math.exp(-fallen) - math.exp(-ratio)))
+        inner = 1.0 + math.exp(fallen) - math.exp(-t_ns / tail_ns)
+        if inner <= 0:
+            raise MeasureError(f"no CSA level {t_ns:g} ns away from {start_mv:g} mV")
+        return tail_mv * math.log(inner)
+    inner = 1.0 + math.expm1(ratio) * math.exp(-t_ns / tail_ns)
     if inner <= 0:
         raise MeasureError(f"no CSA level {t_ns:g} ns away from {start_mv:g} mV")
     return tail_mv * math.log(inner)

@@ -50,6 +50,79 @@ class Return(unittest.TestCase):
             modelfit.tail_time_constant(8.0, 5.0, 600.0, -0.1)
 
 
+class ReturnWindows(unittest.TestCase):
+    """The return slope and the tail on returns of 0.2 to 8 times 0.1 mV/ns, as from a slipped feedback leg."""
+
+    def drop(self, charge_fc, speed, rise_loss_ns=-70.0):
+        start = modelfit.csa_return(100 * charge_fc, rise_loss_ns, TAIL_MV, TAIL_NS / speed)
+        time = [k * 10e-9 for k in range(801)]
+        return time, [0.0 if t < 1e-6 else 1e-3 * modelfit.csa_return(start, 1e9 * (t - 1e-6), TAIL_MV, TAIL_NS / speed)
+                      for t in time]
+
+    def fit(self, speed):
+        time, large = self.drop(2.0, speed)
+        slope = -1e-6 * modelfit.slope(time, large, *modelfit.return_window(time, large, 1e-6))
+        time, small = self.drop(0.3, speed)
+        first, second = modelfit.tail_samples(time, small, 1e-6)
+        early, late = (1000 * modelfit.value_at(time, small, at) for at in (first, second))
+        return slope, modelfit.tail_time_constant(early, late, 1e9 * (second - first), slope)
+
+    def test_windows_of_the_usual_return(self):
+        time, large = self.drop(2.0, 1.0)
+        begin, end = modelfit.return_window(time, large, 1e-6)
+        self.assertAlmostEqual(begin, 1.3e-6, delta=1e-12)
+        # 207 mV at the event, down to 120 mV some 860 ns later
+        self.assertAlmostEqual(end, 1.86e-6, delta=1e-12)
+        time, small = self.drop(0.3, 1.0)
+        first, second = modelfit.tail_samples(time, small, 1e-6)
+        self.assertAlmostEqual(first, 1.3e-6, delta=1e-12)
+        self.assertAlmostEqual(second, 1.9e-6, delta=1e-12)
+
+    def test_slope_and_tail_at_each_speed(self):
+        for speed in (0.2, 0.5, 1.0, 2.0, 4.0, 8.0):
+            slope, tail_ns = self.fit(speed)
+            self.assertAlmostEqual(slope, 0.1 * speed, delta=0.005 * speed)
+            self.assertAlmostEqual(tail_ns, TAIL_NS / speed, delta=0.01 * TAIL_NS / speed)
+
+    def test_fast_return_moves_the_windows_forward(self):
+        time, large = self.drop(2.0, 4.0)
+        begin, end = modelfit.return_window(time, large, 1e-6)
+        self.assertAlmostEqual(begin, 1.1e-6, delta=1e-12)
+        self.assertLess(end, 1.3e-6)
+        time, small = self.drop(0.3, 4.0)
+        first, second = modelfit.tail_samples(time, small, 1e-6)
+        self.assertLess(first, 1.3e-6)
+        self.assertAlmostEqual(1000 * modelfit.value_at(time, small, first), 5.0, delta=0.01)
+        self.assertAlmostEqual(1000 * modelfit.value_at(time, small, second), 0.25, delta=0.001)
+
+    def test_no_constant_current_return_fails(self):
+        # twenty times the current: back under 120 mV within the first 100 ns
+        time, large = self.drop(2.0, 20.0)
+        with self.assertRaises(MeasureError):
+            modelfit.return_window(time, large, 1e-6)
+        time = [k * 10e-9 for k in range(801)]
+        with self.assertRaises(MeasureError):
+            modelfit.return_window(time, [0.0] * len(time), 1e-6)
+        with self.assertRaises(MeasureError):
+            modelfit.return_window(time[:50], [0.3] * 50, 1e-6)
+
+    def test_falls_to(self):
+        time = [k * 1e-8 for k in range(101)]
+        wave = [1.0 - 1e6 * t for t in time]
+        self.assertAlmostEqual(modelfit.falls_to(time, wave, 0.25, 0.0, 1e-6), 0.75e-6, delta=1e-15)
+        self.assertAlmostEqual(modelfit.falls_to(time, wave, 0.6, 0.405e-6, 1e-6), 0.405e-6, delta=1e-15)
+        self.assertAlmostEqual(modelfit.falls_to(time, wave, 0.5, 0.405e-6, 1e-6), 0.5e-6, delta=1e-15)
+        self.assertIsNone(modelfit.falls_to(time, wave, 0.25, 0.0, 0.7e-6))
+        self.assertIsNone(modelfit.falls_to(time, [2.0 - v for v in wave], 0.5, 0.0, 1e-6))
+
+    def test_level_far_above_the_tail(self):
+        # 2 V on a 2.5 mV tail: 800 tail voltages, beyond exp's range, falls at the constant slope
+        self.assertAlmostEqual(modelfit.csa_return(2000.0, 1000.0, 2.5, 25.0), 1900.0, delta=1e-6)
+        self.assertAlmostEqual(modelfit.csa_return(2000.0, -1000.0, 2.5, 25.0), 2100.0, delta=1e-6)
+        self.assertAlmostEqual(modelfit.csa_return(2000.0, 20000.0 + 25.0 * math.log(2), 2.5, 25.0),
+                               2.5 * math.log(1.5), delta=1e-6)
+
+
 class Feedback(unittest.TestCase):
     def steps(self, cf_ff, rise_loss_ns):
         measured = []
@@ -375,6 +448,14 @@ class Logs(unittest.TestCase):
             modelfit.log_figures(self.LOG + "pulse_height_v = 0.05x\n", "deck")
         with self.assertRaises(MeasureError):
             modelfit.log_figures("v_bg_low = \nv_bg_high = \n", "deck")
+
+    def test_power_on(self):
+        figures = modelfit.log_figures(self.LOG + "por_start_v = 0.0012\n", "deck", power_on=True)
+        self.assertEqual(figures["por_start_v"], 0.0012)
+        self.assertNotIn("por_start_v", modelfit.log_figures(self.LOG, "deck"))
+        for tail in ("", "por_start_v = 2.51\n", "por_start_v = 0.3\n", "por_start_v = \n", "por_start_v = nan\n"):
+            with self.assertRaises(MeasureError):
+                modelfit.log_figures(self.LOG + tail, "deck", power_on=True)
 
     def test_edges_file(self):
         with tempfile.TemporaryDirectory() as folder:
