@@ -192,10 +192,17 @@ def tail_time_constant(early_mv, late_mv, gap_ns, slope_mv_per_ns):
     return math.sqrt(low * high)
 
 
-def event_step(time, drop, at, tail_mv, tail_ns):
-    """CSA step of an event at `at`, each late sample of the drop (V) taken back to the event, in mV."""
-    steps = [csa_return(1000 * value_at(time, drop, at + delay), -1e9 * delay, tail_mv, tail_ns)
-             for delay in STEP_DELAYS]
+def event_step(time, drop, at, tail_mv, tail_ns, floor=5e-3):
+    """CSA step of an event at `at`, each late sample of the drop (V) taken back to the event, in mV.
+
+    Only samples still above floor count, since on a fast return the step falls into CSA_OUT's own
+    overshoot of a millivolt or so within the sampled delays."""
+    samples = [(delay, value_at(time, drop, at + delay)) for delay in STEP_DELAYS]
+    kept = [(delay, level) for delay, level in samples if level >= floor]
+    if not kept:
+        raise MeasureError(f"the CSA step at {at:g} s is under {1000 * floor:g} mV "
+                           f"{1e9 * STEP_DELAYS[0]:.0f} ns after the event")
+    steps = [csa_return(1000 * level, -1e9 * delay, tail_mv, tail_ns) for delay, level in kept]
     return sum(steps) / len(steps)
 
 

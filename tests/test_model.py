@@ -142,6 +142,17 @@ class Feedback(unittest.TestCase):
         large, _ = self.steps(10.0, 0.0)
         self.assertAlmostEqual(large, 200.0, delta=0.1)
 
+    def test_step_out_of_a_fast_return(self):
+        # a tail of 25 ns leaves the 0.3 fC step under 5 mV from 150 ns on; the samples beyond are
+        # pulled 0.5 mV low, as by CSA_OUT's overshoot, and must not count
+        start = modelfit.csa_return(30.0, -20.0, 10.0, 25.0)
+        time = [k * 5e-9 for k in range(201)]
+        drop = [0.0 if t < 1e-7 else 1e-3 * (modelfit.csa_return(start, 1e9 * (t - 1e-7), 10.0, 25.0)
+                                            - (0.5 if t >= 2.4e-7 else 0.0)) for t in time]
+        self.assertAlmostEqual(modelfit.event_step(time, drop, 1e-7, 10.0, 25.0), start, delta=0.01)
+        with self.assertRaises(MeasureError):
+            modelfit.event_step(time, [0.1 * v for v in drop], 1e-7, 10.0, 25.0)
+
     def test_swapped_steps_fail(self):
         large, small = self.steps(10.0, 20.0)
         with self.assertRaises(MeasureError):
