@@ -312,6 +312,51 @@ two-part follower did not narrow the gap at SH_OUT; a heavier weight on the unde
 4 ns of it but moved the falling edges of the isolated 2 fC and test pulses by 17 and 5 ns, and
 was not taken into the model. With 9.53 % at slow_hot the row is met, with 0.47 % to spare.
 
+Model bench: operating point lost on a slipped feedback leg
+-----------------------------------------------------------
+With XMPFB in bias at half its length, the model bench at tt stopped with "too few samples for a
+slope between 5.3e-06 s and 5.3e-06 s". The model_csa deck's operating point had failed through
+dynamic gmin stepping, true gmin stepping and source stepping, the transient fallback left the csa
+in reset, and CSA_OUT moved by no more than 12 mV for the 2 fC event. Revision 36249d5 had dropped
+the 1 TOhm shunt (rshunt=1e12) from every deck that holds the csa, and V_BG, the only figure that
+the model decks guarded, was in its window. The model decks of the whole channel (model_csa,
+model_selftest, model_noise, model_chain) carry the shunt again and echo POR at the start, and
+the bench refuses a deck whose POR started at 0.3 V or more. The patched circuit then ran through
+at tt. On the unpatched channel at tt the shunt moved the return current from 0.999 to 1.009 nA,
+the width error from 4.55 to 4.64 % and the count loss from 6.35 to 6.34 %, the figures of the CI
+run of ef21ffe, which had the shunt (``signoff sim signoff/channel.toml model --corner tt`` on
+36249d5 and on dc5d5b1). The other benches that lost the shunt in 36249d5 are not changed here.
+
+Model bench: fit windows fixed to the channel's own return
+-----------------------------------------------------------
+The return slope was fitted from 300 ns after the 2 fC event to where the drop fell under 120 mV,
+and the tail from the 0.3 fC event's drop 300 and 900 ns after it. With XMPFB at a quarter of its
+length the return current is some five times larger, the drop is already under 120 mV at 300 ns,
+and the slope window is empty (the same error as above, on that run's model_csa data). Its tail
+of 30 ns would also have put the sample at 900 ns far under the waveform's noise of about 0.1 uV. The slope window now starts up to
+300 ns before its end, but never within 100 ns of the event, and the tail samples come forward to
+where the drop falls to 5 mV and then to a twentieth of that. On the channel's own CSA_OUT at tt
+neither moves, and the slope and tail came out the same to 14 digits on the data of the run
+above. The same circuit at slow_hot then stopped with "no complete HIT pulse after 1.1e-05 s",
+since it does not count 0.3 fC, and the fall law took its second point from that pulse; it now
+takes it from the small test step where the 0.3 fC event gives no pulse. At tt and fast_hot the
+patched copy of dc5d5b1 then stopped with "no CSA level -200 ns away from -0.648417 mV": the
+0.3 fC step had fallen to 2.9 mV 150 ns after the event and under CSA_OUT's overshoot of about
+0.6 mV at 200 ns, and the step was taken back to the event from every sample from 100 to 300 ns.
+Only samples still 5 mV above rest count now; on the channel the least of them is 13.5 mV, so
+no step moves at any corner (the model_csa and model_selftest data of the four runs of dc5d5b1).
+A slower return
+overflowed exp() in the tail search (a return of 0.3 times 0.1 mV/ns in tests/test_model.py), and
+the MP2 law now takes levels of more than 700 tail voltages in a form that cannot overflow.
+
+Model bench: half-length feedback leg not caught
+------------------------------------------------
+With XMPFB at half its length (about 2 nA of return current) the model's threshold rose from
+0.226 to 0.256 fC at tt, and reached 0.290 fC at slow_cold and 0.286 fC at slow_hot, under the
+0.3 fC of the row model_threshold (36249d5 with the shunt back in the model decks, one run at each
+corner). The channel's own least counted charge was 0.263, 0.297 and 0.293 fC in those runs. The
+planted fault feedback_length draws XMPFB 2 um long instead, the length of the NMOS sinks above it.
+
 Channel: stray pulses from slow supply ramps
 --------------------------------------------
 The POR is lifted by the ramp through 0.2 pF against about 8 nA, so it never fires for ramps

@@ -124,7 +124,8 @@ Its defaults are the tt values below.
 
 The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
 decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
-outside 1.1 to 1.3 V.
+outside 1.1 to 1.3 V. The decks of the whole channel also refuse a run whose POR started high,
+which is what a failed operating point leaves when ngspice falls back to a transient one.
 
 | Deck | What it gives |
 |---|---|
@@ -135,6 +136,12 @@ outside 1.1 to 1.3 V.
 | model_rail | comparator from a DC sweep of SH_OUT, 200 mV under VREF_SH up through the trip: node A, for the floor |
 | model_pulse | comparator: the least pulse of the small event's shape that it counts, by bisection |
 | model_noise | `.noise` at the comparator input, for a noise count rate by Rice's formula |
+
+The return slope is fitted from 300 ns after the 2 fC event until CSA_OUT comes back within
+120 mV of rest, and the tail from the 0.3 fC event's drop 300 ns and 900 ns after it. Where the
+circuit returns faster, as with a slipped feedback leg, the slope window starts earlier, though
+never within 100 ns of the event, and the tail samples come forward to where the drop falls to
+5 mV and then to a twentieth of that. The channel keeps the fixed windows at every corner.
 
 The shaper is fitted to SH_OUT of the three events with the model's own CSA as its input, since
 the model's step leaves out the first 50 ns of CSA_OUT (its rise and ringing). The least counted
@@ -148,7 +155,8 @@ trip, and the pole sees an input x below rest as depth (exp(x/knee) - 1). The de
 from rest to the bottom of the sweep on that scale, and the knee is A's e-fold voltage over the
 100 mV under rest. Above rest the input passes unchanged, so the pole and the rise delay are found
 as before. The fall delay is measured on the 2 fC and on the 0.3 fC pulse of model_csa, whose
-SH_OUT falls through the falling trip point at 0.5 to 0.7 and at 0.2 to 0.35 mV/ns, and the model
+SH_OUT falls through the falling trip point at 0.5 to 0.7 and at 0.2 to 0.35 mV/ns (on the small
+test step's pulse instead where a circuit does not count 0.3 fC), and the model
 carries it between them as d0 + k / sqrt(slope), as for a first stage that discharges A with a
 current growing with the overdrive. At fast_hot k is negative because a small pulse leaves A less far above
 the trip, which outweighs its slower slope.
@@ -163,12 +171,15 @@ Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
 | Model pulse width against the transistors, worst (%) | 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
 | Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
 | Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.34 | 7.175 | 7.65 | 5.695 | met |
-| Charge counted from (fC), channel and model | | 0.229, 0.226 | 0.252, 0.250 | 0.256, 0.254 | 0.209, 0.208 | printed |
+| Model's count threshold (fC) | 0.3 | 0.226 | 0.250 | 0.254 | 0.208 | met |
+| Charge counted from by the channel (fC) | | 0.229 | 0.252 | 0.256 | 0.209 | printed |
 | Noise at the comparator input (mV rms), `.noise` | | 5.69 | 4.52 | 5.25 | 7.55 | printed |
 | Noise counts (1/s), Rice's formula on the static threshold | | 2.4e-6 | 9.7e-14 | 9.5e-10 | 0.29 | printed |
 
 The table comes from the model bench in the CI run of revision ef21ffe (`signoff sim
 signoff/channel.toml model --corner C` runs the same command at one corner in about 4 minutes).
+The row model_threshold came later and holds a figure that the bench printed then; single runs of
+revision dc5d5b1 at the four corners gave the same model figures.
 The worst width is that of a small pulse near its threshold or on the tail of a 2 fC event, and
 the 2 fC pulses agree within 1.5 % at every corner. At slow_hot the tail of 2 fC lasts longest
 (0.82 nA against 11.6 fF), so the 0.5 fC event 3 us later starts deep in the undershoot, and the
@@ -228,6 +239,21 @@ along MP2's law, CSA_OUT from 100 to 300 ns after a small event is some 15 % lar
 than after 2 fC, and a negative loss is the one parameter that gives both. The test charges are
 those that give the model the measured test steps. They differ from the self-test bench's figures,
 which compare the deepest point of each step with that of a 2 fC event, ringing included.
+
+The planted fault feedback_length draws XMPFB, the csa's feedback leg in bias, 2 um long instead
+of 8 um, the length of the NMOS sinks above it. The bench fits that circuit too, and the row
+model_threshold fails on it. A CSA step is taken back to the event only from samples still 5 mV
+above rest, since on that circuit the 0.3 fC step falls under CSA_OUT's overshoot of about 0.6 mV
+within 200 ns. The figures come from single runs of `signoff sim signoff/channel.toml model
+--corner C` on a copy of revision fa867ee with the patch applied.
+
+| Figure, feedback_length applied | tt | slow_hot | fast_hot |
+|---|---|---|---|
+| I_fb (nA) | 4.77 | 4.45 | 4.57 |
+| Tail time constant (ns) | 10.6 | 30.5 | 10.2 |
+| Charge counted from by the channel (fC) | 0.332 | 0.380 | 0.291 |
+| Model's count threshold (fC), limit 0.3 | 0.308, missed | 0.360, missed | 0.268, met |
+| Model pulse width against the transistors, worst (%), limit 10 | 15.2, missed | 7.04, met | 31.9, missed |
 
 ## Self-test sequencer
 
@@ -373,8 +399,10 @@ of ef21ffe every row of signoff/channel.toml and signoff/csa.toml is met. Known 
 row holds:
 
 - The model's width row is met with little to spare at slow_hot (9.53 % against 10 %).
-- The planted fault feedback_leg is caught by the pair row; the model bench cannot fit a return
-  slope on that circuit, so the fault makes the model bench fail rather than move a model figure.
+- The planted fault feedback_leg, a return current some 20 times too large, is caught by the pair
+  row. Its 2 fC step is back within 120 mV of rest before CSA_OUT has rung out, so the model bench
+  finds no constant-current return to fit there; the smaller slip feedback_length moves the model's
+  threshold instead.
 - While POR holds the csa's reset switch at start-up, the extracted csa oscillates at about 17 MHz
   at tt and slow_cold. HIT is held low then, so no row sees it; the fix needs a new csa layout
   (doc/failures.rst).
