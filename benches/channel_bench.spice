@@ -22,3 +22,8 @@ Rlarge LARGE_DRIVE TEST_LARGE 100
 
 Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
+
+* POR's sink is some 8 nA against 0.2 pF to AVDD, so the operating point search can settle with POR
+* up and the csa in reset, and then falls back to a transient operating point. A nodeset at VSS
+* sends it to the state at rest, and a deck that ramps AVDD from 0 V starts there too.
+.nodeset v(xch.por)=0

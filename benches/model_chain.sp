@@ -8,9 +8,7 @@ Vavdd AVDD 0 {vdd}
 * the detector without its own events, and the event list as pulses of 2 ns edges
 Ievents AVDD IN pwl(@events@)
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por)
 tran 20n @stop@

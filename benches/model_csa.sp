@@ -10,9 +10,7 @@ Vavdd AVDD 0 {vdd}
 .param small_rise=2u small_high=100u
 Ismall AVDD IN pulse(0 {0.3f/4n} 11u 2n 2n 2n 100u 1)
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out) v(xch.sf_out) v(xch.sh_out) v(xch.vref_sh) v(xch.xbias.vbg) v(xch.por)
 tran 10n 14u

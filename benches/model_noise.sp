@@ -5,9 +5,7 @@ model_noise: noise at the comparator input, .noise at the operating point
 
 Vavdd AVDD 0 {vdd}
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 op
 let v_bg = v(xch.xbias.vbg)

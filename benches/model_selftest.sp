@@ -8,9 +8,7 @@ Vavdd AVDD 0 {vdd}
 * TEST_LARGE rises at 2 us
 .param large_rise=2u large_high=100u
 
-* A 1 TOhm shunt on every node gives the operating point a path at nets of the extracted csa
-* that have none, where gmin stepping fails; it draws 1.2 pA at IN.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por)
 tran 10n 3.5u

@@ -320,12 +320,15 @@ dynamic gmin stepping, true gmin stepping and source stepping, the transient fal
 in reset, and CSA_OUT moved by no more than 12 mV for the 2 fC event. Revision 36249d5 had dropped
 the 1 TOhm shunt (rshunt=1e12) from every deck that holds the csa, and V_BG, the only figure that
 the model decks guarded, was in its window. The model decks of the whole channel (model_csa,
-model_selftest, model_noise, model_chain) carry the shunt again and echo POR at the start, and
-the bench refuses a deck whose POR started at 0.3 V or more. The patched circuit then ran through
-at tt. On the unpatched channel at tt the shunt moved the return current from 0.999 to 1.009 nA,
-the width error from 4.55 to 4.64 % and the count loss from 6.35 to 6.34 %, the figures of the CI
-run of ef21ffe, which had the shunt (``signoff sim signoff/channel.toml model --corner tt`` on
-36249d5 and on dc5d5b1). The other benches that lost the shunt in 36249d5 are not changed here.
+model_selftest, model_noise, model_chain) now echo POR at the start, and the bench refuses a deck
+whose POR started at 0.3 V or more. The operating point itself failed because POR's 8 nA sink
+against 0.2 pF gives the search a second state with POR up and the csa in reset. The bench harness
+now sets a nodeset of POR at VSS, which took the same patched deck at tt through dynamic gmin
+stepping at once, with V_BG at 1.2013 V throughout (ngspice on the filled model_csa deck of the
+half-length copy, tt header, with and without the nodeset). The shunt stays only in the decks that
+start from AVDD = 0 V. With the shunt, the unpatched channel at tt gave a return current of 1.009 nA
+against 0.999 nA without it, a width error of 4.64 against 4.55 % and a count loss of 6.34 against
+6.35 % (``signoff sim signoff/channel.toml model --corner tt`` on dc5d5b1 and on 36249d5).
 
 Model bench: fit windows fixed to the channel's own return
 -----------------------------------------------------------
@@ -386,7 +389,12 @@ gmin stepping, and the extra nodes of the hold were enough to tip it. Every deck
 csa now sets a 1 TOhm shunt on every node (rshunt=1e12), which draws 1.2 pA at IN, about 0.1 %
 of the return current. With it the model_csa operating point at tt converged by dynamic gmin
 stepping with POR at 0 V and READY high, and the failed threshold sample gave 0.244 fC and 10.06
-times the noise (ngspice on the CI run's own decks).
+times the noise (ngspice on the CI run's own decks). The shunt was later taken out of every deck
+that starts from an operating point at rest, because it would also hide a floating gate, and the
+bench harness's nodeset of POR at VSS gives the search the state it needs (see the entry on the
+slipped feedback leg). Thirty threshold samples at slow_hot then all converged, with a mean plus
+3 sigma of 0.265 fC (``signoff sim signoff/channel.toml threshold --corner slow_hot`` on 0c9818e,
+without the nodeset).
 
 Sequencer: first start lost after reset
 ---------------------------------------
