@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: chain model sim unit layout layout-png signoff test pending crossings sequencer flow datasheet clean
+.PHONY: chain model sim unit layout layout-png antenna signoff test pending crossings sequencer flow datasheet clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain: layout
@@ -29,6 +29,15 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/csa_png.py
+
+# the kit's antenna deck on the drawn csa, which signoff leaves out; fails on any marker
+ANTENNA = build/antenna/csa.lyrdb
+antenna: layout
+	@mkdir -p build/antenna
+	klayout -b -r $(KLAYOUT_PATH)/tech/drc/rule_decks/antenna.drc -rd input=$(CURDIR)/build/layout/csa.gds \
+		-rd topcell=csa -rd report=$(CURDIR)/$(ANTENNA) -rd log=$(CURDIR)/build/antenna/csa.log -rd threads=1 > /dev/null
+	@$(PYTHON) -c "import klayout.rdb as r; d = r.ReportDatabase(''); d.load('$(ANTENNA)'); \
+		n = d.num_items(); print(f'antenna: {n} markers in $(ANTENNA)'); exit(n > 0)"
 
 # every configuration in signoff/, each included limits file aside
 signoff: layout

@@ -10,6 +10,8 @@ XRCOM2 com_mid vcom_filtered VSS rhigh w=0.5u l=550u             ; 3.2 MOhm in t
 XCCOM vcom_filtered VSS cap_cmim w=73u l=73u                     ; 8 pF, filter noise near 20 e
 * The filter's time constant is about 25 us, and after reset each 0.1 mV it still has to
 * move reaches IN as 0.1 fC, so it is bypassed until POR falls.
+* XMFAST must stay slower than XMRSTI into IN's 1.3 pF: the OTA current that XMRSTO passes into
+* VCOM must reach IN before the + input, or it closes a positive loop (w=6u l=1u ran VCOM 0.16 V off).
 XMFAST VCOM POR vcom_filtered VSS sg13_hv_nmos w=1u l=2u
 
 * reference, gate filter and tail
@@ -25,14 +27,14 @@ XMTAIL tail bias_p AVDD AVDD sg13_hv_pmos w=80u l=4u ng=32     ; 80 uA
 * input pair
 * Short and wide, near weak inversion: the gate capacitance adds to the detector's 1 pF, and
 * more gm per uA lowers both the series noise and the sinks' share referred to the input.
-XMIN1 fold_a INN tail tail sg13_hv_pmos w=240u l=0.4u ng=12   ; gm 0.73 mS at 40 uA
-XMIN2 fold_b vcom_filtered tail tail sg13_hv_pmos w=240u l=0.4u ng=12
+XMIN1 fold_a INN tail tail sg13_hv_pmos w=240u l=0.4u ng=24   ; gm 0.73 mS at 40 uA
+XMIN2 fold_b vcom_filtered tail tail sg13_hv_pmos w=240u l=0.4u ng=24
 
 * folding sinks and NMOS cascodes
 * The sinks carry 50 uA each over 7 kOhm of source degeneration, so their current noise
 * falls toward that of the resistor.
-XMSINKA fold_a mirror sink_a VSS sg13_hv_nmos w=60u l=2u ng=6
-XMSINKB fold_b mirror sink_b VSS sg13_hv_nmos w=60u l=2u ng=6
+XMSINKA fold_a mirror sink_a VSS sg13_hv_nmos w=60u l=2u ng=12
+XMSINKB fold_b mirror sink_b VSS sg13_hv_nmos w=60u l=2u ng=12
 XRSINKA sink_a VSS VSS rppd w=2u l=54u                         ; 0.35 V
 XRSINKB sink_b VSS VSS rppd w=2u l=54u
 XMCASNA OUT cascn fold_a VSS sg13_hv_nmos w=16u l=2u
@@ -106,10 +108,16 @@ XMN1_23 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 XMN1_24 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 XMN1_25 IFB IFB VSS VSS sg13_hv_nmos w=2u l=8u
 
-* reset across Cf
+* reset to VCOM
 * The supply ramp pumps about 3 pC into IN through the detector capacitance, which MP2 alone would
-* take some 100 us to return, so XMRST closes the loop around Cf until POR falls.
-XMRST IN POR OUT VSS sg13_hv_nmos w=1u l=2u                    ; long, for low leakage hot
+* take some 100 us to return, so while POR is high IN and CSA_OUT each return to VCOM through a
+* switch of their own. The reset closes no loop around Cf, so the feedback factor never exceeds
+* Cf/(C_in + Cf), the one the OTA is compensated for; a switch across Cf made a factor near 1,
+* which oscillated while POR fell through its on-resistance. Both open near 2 V of POR, long
+* before the comparator's POR inverter trips near 0.8 V, IN first, so that the OTA never runs
+* open loop with IN held.
+XMRSTI IN POR VCOM VSS sg13_hv_nmos w=1u l=2u                  ; long, low leakage hot, 2 um2 of channel charge
+XMRSTO OUT POR VCOM VSS sg13_hv_nmos w=4u l=1u                 ; 8 times XMRSTI's W/L, so it opens later
 
 .ends csa_feedback
 

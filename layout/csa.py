@@ -8,12 +8,13 @@ SIZE = {
     "XMP2": (2, 10, 1),
     "XMP3": (2, 10, 1),         # each of XMP3A and XMP3B
     "XMN1": (2, 8, 1),          # each of the 25 units, as is XMN2
-    "XMRST": (1, 2, 1),
+    "XMRSTI": (1, 2, 1),
+    "XMRSTO": (4, 1, 1),
     "XMFAST": (1, 2, 1),
     "XMREF": (2.5, 4, 2),
     "XMTAIL": (2.5, 4, 32),
-    "XMIN": (20, 0.4, 12),      # each of XMIN1 and XMIN2
-    "XMSINK": (10, 2, 6),       # each of XMSINKA and XMSINKB
+    "XMIN": (10, 0.4, 24),      # each of XMIN1 and XMIN2
+    "XMSINK": (5, 2, 12),       # each of XMSINKA and XMSINKB
     "XMCASN": (8, 2, 2),        # w=16u in two fingers, OUT on the middle strip
     "XMTOP": (2.5, 4, 4),
     "XMCASP": (10, 0.5, 1),
@@ -267,6 +268,12 @@ def tap(channel, kind, net, x0, x1, y):
     return y + 1.0
 
 
+def ring(x0, y0, x1, y1):
+    """Sides of a substrate guard ring 1 um wide, between the ptap rows at y0 (bottom) and y1 (top)."""
+    for x in (x0, x1 - 1.0):
+        place("ptap1", {"w": um(1.0), "l": um(y1 - y0 - 1.0)}, x, y0 + 1.0)
+
+
 def thick_oxide(rows, x0=None, x1=None):
     left = min(row.x for row in rows) - 0.3 if x0 is None else x0
     right = max(row.right for row in rows) + 0.3 if x1 is None else x1
@@ -305,11 +312,13 @@ def paired_segment(kind, size, common, dummy, sequence, nets, last=None):
     return segment(kind, size, gates, strips)
 
 
-def sink_segment(size, device, fingers, nets, source_first=True):
-    """One diffusion of a single device's fingers, its source and drain strips alternating."""
+def sink_segment(size, device, fingers, nets):
+    """One diffusion of an even number of a single device's fingers between source strips, with a
+    dummy finger at each end whose gate and outer strip are on the source too."""
     gate, drain, source = nets[device]
-    ends = [source, drain] if source_first else [drain, source]
-    return segment("nmosHV", size, [gate] * fingers, [ends[k % 2] for k in range(fingers + 1)])
+    assert fingers % 2 == 0
+    strips = [source] + [drain, source] * (fingers // 2)
+    return segment("nmosHV", size, [source] + [gate] * fingers + [source], [source] + strips + [source])
 
 
 # Resistors: straight units in series, alternately joined at the top and at the bottom
@@ -427,15 +436,28 @@ def build():
     xa = channel_a.width + 1.0
     mirror = mirror_rows()
     width_a = Row(channel_a, xa, 0, mirror[0]).right - xa
-    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, 3.0) + 0.6
-    half = len(mirror) // 2
-    lower = stack(channel_a, xa, y, mirror[:half])
-    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, lower[-1].top + 0.4) + 0.6
-    upper = stack(channel_a, xa, y, mirror[half:])
-    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, upper[-1].top + 0.9)
-    thick_oxide(lower + upper, xa - 0.5, xa + width_a + 0.5)
 
-    # MP3A, MP2, MP3B with a dummy at each end, in one well on VCOM
+    # Tap rows after mirror rows 3 and 10, and over MN2's row the lift that its VFB track gives its
+    # devices: the MN1 rows then lie symmetric about MN2's.
+    centre = MIRROR_ROWS // 2 + 1
+    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, 3.0) + 0.6
+    rows = stack(channel_a, xa, y, mirror[:centre - 3])
+    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, rows[-1].top + 0.4) + 0.6
+    rows += stack(channel_a, xa, y, mirror[centre - 3:centre + 1])
+    lift = (rows[centre].y - rows[centre].bottom) - (rows[centre - 1].y - rows[centre - 1].bottom)
+    rows += stack(channel_a, xa, rows[-1].top + 0.4 + lift, mirror[centre + 1:centre + 4])
+    y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, rows[-1].top + 0.4) + 0.6
+    rows += stack(channel_a, xa, y, mirror[centre + 4:])
+    mn1_y = sum(row.y for row in rows[1:-1]) * MIRROR_COLUMNS - 2 * rows[centre].y
+    assert abs(mn1_y / (MIRROR_ROWS * MIRROR_COLUMNS - 2) - rows[centre].y) < 0.001
+    thick_oxide(rows, xa - 0.5, xa + width_a + 0.5)
+
+    # substrate guard ring round the devices on IN: MP2's well and the reset switches
+    ring_x0, ring_x1 = xa - 2.4, xa + width_a + 2.4
+    ring_bottom = rows[-1].top + 0.9
+    y = tap(channel_a, "ptap1", "VSS", ring_x0, ring_x1, ring_bottom)
+
+    # MP3A, MP2, MP3B with a dummy at each end, in one well on VCOM, all three source-left
     well_bottom = y + 2.5
     y = tap(channel_a, "ntap1", "VCOM", xa, xa + width_a, well_bottom) + 0.6
     fb_dummy = segment(pmos, SIZE["XMP3"], ["VCOM"], ["VCOM", "VCOM"])
@@ -443,27 +465,33 @@ def build():
         fb_dummy,
         segment(pmos, SIZE["XMP3"], ["VFB"], ["VCOM", "VFB"]),
         segment(pmos, SIZE["XMP2"], ["VFB"], ["IN", "CSA_OUT"]),
-        segment(pmos, SIZE["XMP3"], ["VFB"], ["VFB", "VCOM"]),
+        segment(pmos, SIZE["XMP3"], ["VFB"], ["VCOM", "VFB"]),
         fb_dummy], local=["IN", "CSA_OUT"]).draw()
     thick_oxide([mp_row])
     box("nwell", xa - 0.8, well_bottom - 0.3, mp_row.right + 0.8, mp_row.top + 0.3)
     in_x, in_y = mp_row.pins["IN"][0]
     out_x, out_y = mp_row.pins["CSA_OUT"][0]
 
-    # reset switch with its IN strip over MP2's, VCOM filter bypass at the left
+    # VCOM filter bypass, IN's reset with its IN strip over MP2's, then CSA_OUT's reset
     y = tap(channel_a, "ptap1", "VSS", xa, xa + width_a, mp_row.top + 2.5) + 0.6
     fast = segment(nmos, SIZE["XMFAST"], ["POR"], ["VCOM", "vcom_filtered"])
     offset = in_x - 0.15 - xa - (fast[2] + 0.38 + 0.3)
-    switch_row = Row(channel_a, xa, y, [fast, segment(nmos, SIZE["XMRST"], ["POR"], ["IN", "CSA_OUT"])],
-                     local=["IN", "CSA_OUT"], gap=offset).draw()
+    switch_row = Row(channel_a, xa, y, [
+        fast,
+        segment(nmos, SIZE["XMRSTI"], ["POR"], ["IN", "VCOM"]),
+        segment(nmos, SIZE["XMRSTO"], ["POR"], ["VCOM", "CSA_OUT"])], local=["IN", "CSA_OUT"], gap=offset).draw()
     thick_oxide([switch_row])
     rst_in, rst_out = switch_row.pins["IN"][0], switch_row.pins["CSA_OUT"][0]
-    assert abs(rst_in[0] - in_x) < 1e-6
+    assert abs(rst_in[0] - in_x) < 1e-6 and switch_row.right < xa + width_a
+    ring_top = switch_row.top + 0.9
+    tap(channel_a, "ptap1", "VSS", ring_x0, ring_x1, ring_top)
+    ring(ring_x0, ring_bottom, ring_x1, ring_top)
 
-    # Cf over the switch: bottom plate on CSA_OUT, top plate reached from IN
+    # Cf over the ring, between the capacitor grid's columns: bottom plate on CSA_OUT, top plate
+    # reached from IN
     cf_side = CAPACITOR["XCF"][0]
-    cf_y = GRID_Y[1] + CAPACITOR["XCCOM"][0] + 1.9
-    assert cf_y > rst_in[1] + 2.0
+    cf_y = ring_top + 2.0
+    assert cf_y > GRID_Y[1] + CAPACITOR["XCCOM"][0] + 1.9 and out_x + cf_side / 2 < GRID_X[1] - 2.0
     plate_y = cf_y + 1.0
     vertical_m3(in_x, in_y, plate_y)
     vertical_m3(out_x, out_y, plate_y)
@@ -480,23 +508,22 @@ def build():
     label("IN", in_x, (in_y + rst_in[1]) / 2)
     label("CSA_OUT", out_x, (out_y + rst_in[1]) / 2)
 
-    # input pair, cross-coupled: A B A B ... beside B A B A ..., one row for the short wide fingers
+    # input pair, cross-coupled in two rows, A B B A ... over B A A B ..., a dummy at each end
     well_bottom = cf_y + cf_side + 2.0
     _, _, fingers = SIZE["XMIN"]
-    per_row = fingers // 4
     pair_nets = {"A": ("INN", "fold_a"), "B": ("vcom_filtered", "fold_b")}
-    pair_segments = [paired_segment(pmos, SIZE["XMIN"], "tail", "tail",
-                                    [("A", "B")[(k + half) % 2] for k in range(2 * per_row)], pair_nets)
-                     for half in range(2)]
-    pair_width = Row(channel_a, xa, 0, pair_segments).right - xa
+    pattern = "ABBA" * (fingers // 8)
+    pair_rows = [[paired_segment(pmos, SIZE["XMIN"], "tail", "tail", list(sequence), pair_nets)]
+                 for sequence in (pattern, pattern.translate(str.maketrans("AB", "BA")))]
+    pair_width = Row(channel_a, xa, 0, pair_rows[0]).right - xa
     y = tap(channel_a, "ntap1", "tail", xa, xa + pair_width, well_bottom) + 0.6
-    pair = stack(channel_a, xa, y, [pair_segments])
+    pair = stack(channel_a, xa, y, pair_rows)
     thick_oxide(pair)
     top_a = tap(channel_a, "ntap1", "tail", xa, xa + pair_width, pair[-1].top + 0.9)
     box("nwell", xa - 0.8, well_bottom - 0.3, pair[-1].right + 0.8, top_a + 0.3)
 
     # column B: bias resistors, folding sinks, NMOS and PMOS cascodes, PMOS sources
-    xb0 = xa + width_a + 3.0
+    xb0 = ring_x1 + 1.6
     channel_b = Channel(xb0, ["vcom_filtered", "VCOM", "IB_CSA", "bias_p", "VSS", "AVDD", "degen_n", "degen_p",
                               "degen_replica", "cascn", "cascp", "top_a", "top_b", "tail", "fold_b", "fold_a",
                               "mirror", "sink_a", "sink_b", "CSA_OUT"])
@@ -504,27 +531,25 @@ def build():
     heads, bank_top = resistors(xb + 1.0, 3.0, ["XRCOM", "XRGATE", "XRDEGN", "XRDEGP", "XRDEGR"])
     y = resistor_wires(channel_b, heads, 3.0, bank_top)
 
-    # folding sinks A B A, common-centroid; their separate sources leave no strip to share
-    # between them, so each group is a diffusion of its own without dummies
+    # folding sinks cross-coupled in two rows, A B over B A; their separate sources leave no strip
+    # to share, so each half is a diffusion of its own, ending on its source and a dummy
     sink_nets = {"A": ("mirror", "fold_a", "sink_a"), "B": ("mirror", "fold_b", "sink_b")}
     _, _, fingers = SIZE["XMSINK"]
-    sinks = Row(channel_b, xb, 0, [
-        sink_segment(SIZE["XMSINK"], "A", fingers // 2, sink_nets),
-        sink_segment(SIZE["XMSINK"], "B", fingers, sink_nets),
-        sink_segment(SIZE["XMSINK"], "A", fingers // 2, sink_nets, source_first=False)])
-    width_b = sinks.right - xb
+    sink_rows = [[sink_segment(SIZE["XMSINK"], name, fingers // 2, sink_nets) for name in order]
+                 for order in ("AB", "BA")]
+    width_b = Row(channel_b, xb, 0, sink_rows[0]).right - xb
     y = tap(channel_b, "ptap1", "VSS", xb, xb + width_b, y + 2.0) + 0.6
-    sinks = Row(channel_b, xb, y, sinks.segments).draw()
-    cascodes_n = Row(channel_b, xb, sinks.top + 0.4, [
+    sinks = stack(channel_b, xb, y, sink_rows)
+    cascodes_n = Row(channel_b, xb, sinks[-1].top + 0.4, [
         segment(nmos, SIZE["XMCASN"], ["cascn"] * 2, ["fold_a", "CSA_OUT", "fold_a"]),
         segment(nmos, SIZE["XMCASN"], ["cascn"] * 2, ["fold_b", "mirror", "fold_b"]),
         segment(nmos, SIZE["XMDIODEN"], ["cascn"], ["degen_n", "cascn"]),
         segment(nmos, SIZE["XMSINKP"], ["cascn"], ["degen_replica", "cascp"])]).draw()
     y = tap(channel_b, "ptap1", "VSS", xb, xb + width_b, cascodes_n.top + 0.9)
-    thick_oxide([sinks, cascodes_n], xb - 0.5, xb + width_b + 0.5)
+    thick_oxide(sinks + [cascodes_n], xb - 0.5, xb + width_b + 0.5)
 
     # sink degeneration beside the sinks, two units each, both ends at the bottom and out by Metal4
-    sink_y = sinks.bottom
+    sink_y = sinks[0].bottom
     heads, sink_top = resistors(xb + width_b + 2.0, sink_y, ["XRSINKA", "XRSINKB"],
                                 unit_length=RESISTOR["XRSINKA"][2] / 2)
     for number, (net, hx, head) in enumerate(heads):
@@ -555,7 +580,7 @@ def build():
                    for number, sequence in enumerate(pairs(counts, per_row))]
     sources = stack(channel_b, xb, cascodes_p.top + 0.4, source_rows)
     thick_oxide([cascodes_p] + sources)
-    right_b = max(row.right for row in sources + [sinks])
+    right_b = max(row.right for row in sources + sinks)
     top_b = tap(channel_b, "ntap1", "AVDD", xb, right_b, sources[-1].top + 0.9)
     box("nwell", xb - 0.8, well_bottom - 0.3, right_b + 0.8, top_b + 0.3)
 
