@@ -78,7 +78,7 @@ build/venv/.matplotlib:
 	touch $@
 
 # CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
-test: unit pending signoff
+test: unit pending antenna signoff
 
 clean:
 	rm -rf build
