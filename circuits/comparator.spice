@@ -59,7 +59,7 @@ XMENN2 ENR ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMPOR X1 ENR AVDD AVDD sg13_hv_pmos w=2u l=0.5u
 
 * reset
-* The inverter trips near 0.8 V of POR, well after the csa's reset switch has opened near 1.8 V,
+* The inverter trips near 0.8 V of POR, well after the csa's reset switches have opened near 2 V,
 * so the settling of the chain never reaches HIT.
 XMPORP PORB POR AVDD AVDD sg13_hv_pmos w=1u l=8u               ; weak, low trip point
 XMPORN PORB POR VSS VSS sg13_hv_nmos w=2u l=0.5u

@@ -258,11 +258,32 @@ on. The schematic shows only a short burst at 12 us. XMRST closes the loop from 
 through tens of kOhm, which with the 1 pF detector puts a pole inside the OTA's bandwidth, and the
 OTA is compensated for a feedback factor near 1/130, not 1. HIT is held low during POR, so the
 startup row still counts the event once with no stray pulse at every corner, but the oscillation
-lifts VCOM by up to 140 mV and costs the startup deck some 40,000 time steps. It is not fixed in
-this revision. The fix needs a new csa layout: a reset switch strong enough to keep its pole above
-the OTA's unity-gain frequency, or a reset that returns IN and CSA_OUT to VCOM apart
-(``signoff sim`` of the startup deck to 60 us at tt with POR, VFB, CSA_OUT, IN and VCOM saved,
-extracted csa).
+lifts VCOM by up to 140 mV and costs the startup deck some 40,000 time steps (``signoff sim`` of
+the startup deck to 60 us at tt with POR, VFB, CSA_OUT, IN and VCOM saved, extracted csa).
+
+A stronger switch cannot fix it. With POR forced on the extracted csa at tt, the loop that XMRST
+closed around Cf had 64 degrees of margin at POR = 1.9 V, 8.5 at 2.1 V and -6.6 at 2.2 V, and an
+ideal resistor across Cf in its place gave 21 degrees at 100 Ohm and -5.6 at 100 kOhm, since a
+resistor R across Cf puts a zero at 1/(2 pi R Cf) near the loop's crossover. The reset now returns
+IN (XMRSTI, 1u/2u) and CSA_OUT (XMRSTO, 4u/1u) to VCOM through switches of their own, so the
+feedback factor never exceeds Cf / (C_in + Cf), the one the OTA is compensated for. XMRSTO at
+0.5 um length (2u to 8u wide) and 2u/1u made the startup deck's operating point at AVDD = 0 V fail
+at slow_hot on the extracted csa, and 4u/1u converged at all four corners. XMFAST must stay slower
+than XMRSTI into IN's 1.3 pF: at 6u/1u the OTA current that XMRSTO passes into VCOM reached the
+non-inverting input first and pulled VCOM 0.16 V off near 22 us (schematic, tt). CSA_OUT's largest
+distance from its own 1 us moving average, from the end of the ramp to READY, fell from 1103 mV to
+56.5 mV at tt and from 1217 mV to 505 mV at slow_cold, and was 423 mV at slow_hot and 7.5 mV at
+fast_hot (a copy of the startup deck that saves POR, READY, VCOM and IN, extracted csa, one run a
+corner).
+
+The reset closes no loop around Cf, but at the slow corners POR peaks at only 2.2 to 2.3 V against
+VCOM at 1.31 V, so the three NMOS switches are barely on when the OTA's tail turns on at 14 to
+16 us. The input pair's gate-source capacitance then kicks IN and the filtered VCOM node down, the
+filtered node recovers slowly through XMFAST, and the OTA drags VCOM down to 1.0 V through XMRSTO
+from its 17.5 kOhm follower until XMRSTO opens near 25 us. These did not fix it (schematic):
+XMRSTO up to 16u/0.5u, XMRSTI from 0.5u to 4u wide, a short from IN to the filtered node (which
+also broke the slow_hot operating point), and PMOS switches in the VCOM well driven from a local
+inverter on POR (75 mV at slow_cold, worse at tt with VCOM dragged to 0.92 V).
 
 Model: pulse width of a small event in the undershoot at slow_hot
 -----------------------------------------------------------------
