@@ -4,7 +4,8 @@
 * to 1.3 V from guard_from to guard_to and POR started low.
 meas tran v_bg_low min v(xch.xbias.vbg) from=$guard_from to=$guard_to
 meas tran v_bg_high max v(xch.xbias.vbg) from=$guard_from to=$guard_to
-meas tran v_bg find v(xch.xbias.vbg) at=$guard_to
+let v_bg_end = v(xch.xbias.vbg)[length(v(xch.xbias.vbg)) - 1]
+echo "v_bg = $&v_bg_end"
 meas tran por_start find v(xch.por) at=0
 set bandgap_ok = 0
 if (v_bg_low ge 1.1) & (v_bg_high le 1.3) & (por_start lt 0.3)
