@@ -7,8 +7,8 @@ Iref avdd iref 1u
 
 * PMOS master for the amplifier tail, and the copies that load the bandgap gate line
 Xmaster avdd 0 iref ncas pgate bias_master
-Xreference avdd 0 bg_pgate vbg vth vref_sh st_gate bias_reference
-Xready avdd 0 pgate bg_pgate vbg st_gate ready bias_ready
+Xreference avdd 0 bg_pgate vbg vbg_tap vth vref_sh st_gate bias_reference
+Xready avdd 0 pgate bg_pgate vbg vbg_tap 0 det_open ready bias_ready
 
 * bandgap split at the core's NMOS gate
 Xamp avdd 0 pgate va vb ctrl_return bias_bandgap_amp

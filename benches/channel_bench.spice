@@ -11,8 +11,8 @@
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF dc {iref} ac 1
 
-* detector, cathode on AVDD
-Xdet IN AVDD detector q={event_charge} t0={event_start} period={event_period} count={event_count}
+* detector, cathode on the channel's filtered bias DET
+Xdet IN DET detector q={event_charge} t0={event_start} period={event_period} count={event_count}
 
 * test lines from DVDD-level drivers through 100 Ohm; a rise at 1 s stays low
 Vsmall SMALL_DRIVE 0 pulse(0 {dvdd} {small_rise} 2n 2n {small_high} 1 1)
@@ -20,5 +20,5 @@ Vlarge LARGE_DRIVE 0 pulse(0 {dvdd} {large_rise} 2n 2n {large_high} 1 1)
 Rsmall SMALL_DRIVE TEST_SMALL 100
 Rlarge LARGE_DRIVE TEST_LARGE 100
 
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Xch AVDD DVDD 0 IN DET IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f

@@ -12,8 +12,8 @@ Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
 
 * bias block and detector, no events
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
-Xdet IN AVDD detector q=0 count=0
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xdet IN DET detector q=0 count=0
 
 * csa opened at the OTA's inverting input
 Xcsa AVDD 0 IN INN CSA_OUT VCOM IB_CSA IFB_CSA POR csa

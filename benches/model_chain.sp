@@ -6,7 +6,7 @@ model_chain: the channel on the model bench's own event list
 Vavdd AVDD 0 {vdd}
 
 * the detector without its own events, and the event list as pulses of 2 ns edges
-Ievents AVDD IN pwl(@events@)
+Ievents DET IN pwl(@events@)
 
 .options method=gear reltol=1e-4
 .control

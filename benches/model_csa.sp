@@ -8,7 +8,7 @@ Vavdd AVDD 0 {vdd}
 * TEST_SMALL rises at 2 us and stays high; 2 fC at 5 us and 0.3 fC at 11 us
 .param event_charge=2f event_start=5u event_period=100u event_count=1
 .param small_rise=2u small_high=100u
-Ismall AVDD IN pulse(0 {0.3f/4n} 11u 2n 2n 2n 100u 1)
+Ismall DET IN pulse(0 {0.3f/4n} 11u 2n 2n 2n 100u 1)
 
 .options method=gear reltol=1e-4
 .control

@@ -5,7 +5,7 @@ Vavdd AVDD 0 {vdd}
 
 * 2 fC at 10 us from the detector, 0.5 fC at 13 us with the same pulse shape
 .param event_charge=2f event_start=10u event_period=100u event_count=1
-Isecond AVDD IN pulse(0 {0.5f/4n} 13u 2n 2n 2n 100u 1)
+Isecond DET IN pulse(0 {0.5f/4n} 13u 2n 2n 2n 100u 1)
 
 .options method=gear reltol=1e-4 klu
 .control

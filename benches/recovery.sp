@@ -6,7 +6,7 @@ Vavdd AVDD 0 {vdd}
 * first event at 0.5 us from the detector, the second one delay later with the same pulse shape
 .param second=0.2f delay=1u
 .param event_charge=2f event_start=0.5u event_period=100u event_count=1
-Isecond AVDD IN pulse(0 {second/4n} {0.5u + delay} 2n 2n 2n 100u 1)
+Isecond DET IN pulse(0 {second/4n} {0.5u + delay} 2n 2n 2n 100u 1)
 
 .options method=gear reltol=1e-4
 .control

@@ -7,10 +7,10 @@ Vavdd AVDD 0 pwl(0 0 2u 0 {2u + ramp} {vdd})
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
 
-Xdet IN AVDD detector q=2f t0=1.2m period=100u count=1
+Xdet IN DET detector q=2f t0=1.2m period=100u count=1
 Rsmall TEST_SMALL 0 100
 Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Xch AVDD DVDD 0 IN DET IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
 * A 100 GOhm shunt from every node to ground lets the operating point at AVDD = 0 V converge,

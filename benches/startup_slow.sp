@@ -1,6 +1,7 @@
-startup_slow: DVDD first, AVDD ramped over 100 us, one 2 fC event at 260 us
+startup_slow: DVDD first, AVDD ramped over 100 us, 0.3 fC 5 us after READY rises, 2 fC at 260 us
 .include ../circuits/channel.spice
 .include detector.spice
+.include startup_events.spice
 
 * The operating point has DVDD up and AVDD at 0 V, the state before the ramp. AVDD then ramps
 * from 2 us to 102 us, too slow for the ramp-timed POR, so only the power-on hold keeps HIT low.
@@ -9,10 +10,10 @@ Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
 
 * The ramp leaves the csa at its lower rail until about 235 us at slow_cold, so the event comes after that.
-Xdet IN AVDD detector q=2f t0=260u period=20u count=1
+Xdet IN DET detector q=2f t0=260u period=20u count=1
 Rsmall TEST_SMALL 0 100
 Rlarge TEST_LARGE 0 100
-Xch AVDD DVDD 0 IN IREF TEST_SMALL TEST_LARGE HIT channel
+Xch AVDD DVDD 0 IN DET IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
 * With AVDD at 0 V most nodes float between devices that are all off, and the operating point
@@ -26,13 +27,12 @@ tran 20n 280u
 set wr_singlescale
 set wr_vecnames
 
-* release of the power-on hold, and the chain's margin below VTH from there to the event
+* release of the power-on hold, and the chain's margin below VTH from there to the small event
 meas tran release_s when v(xch.ready)=1 rise=1
 meas tran avdd_release_v find v(avdd) at=release_s
-let release_us = release_s*1e6
-print release_us
 let over_vth = v(xch.sh_out) - v(xch.vth)
-meas tran sh_over_vth_max max over_vth from=release_s to=260u
+let margin_end = release_s + 4e-6
+meas tran sh_over_vth_max max over_vth from=release_s to=$&margin_end
 let sh_margin_mv = -1000*sh_over_vth_max
 print sh_margin_mv
 
@@ -42,7 +42,7 @@ meas tran v_bg_low min v(xch.xbias.vbg) from=120u to=280u
 meas tran v_bg_high max v(xch.xbias.vbg) from=120u to=280u
 meas tran v_bg find v(xch.xbias.vbg) at=280u
 if (v_bg_low ge 1.1) & (v_bg_high le 1.3)
-  wrdata pulses.dat v(hit) v(xch.csa_out)
+  wrdata pulses.dat v(hit) v(xch.csa_out) v(xch.ready)
 else
   echo "startup_slow: V_BG left 1.1 to 1.3 V ($&v_bg_low to $&v_bg_high V), no waves written"
 end

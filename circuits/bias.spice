@@ -1,5 +1,5 @@
 * bias currents and reference voltages
-.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY
+.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET
 
 * With AVDD at 0 V and DVDD up, the operating point of this block failed at the slow corners for
 * some orders of the lines below, so the startup decks add a 100 GOhm shunt on every node.
@@ -48,7 +48,7 @@ XMCOMS4 VCOM NCAS NCOMS3 VSS sg13_hv_nmos w=5u l=1u
 * VTH - VREF_SH is V_BG R_TH / R_SET, so it follows neither the rppd sheet nor IREF, and the
 * self-test taps follow V_BG / R_SET for the same reason.
 Xbandgap AVDD VSS PGATE BG_PGATE bias_bandgap
-Xreference AVDD VSS BG_PGATE VBG VTH VREF_SH ST_GATE bias_reference
+Xreference AVDD VSS BG_PGATE VBG VBG_TAP VTH VREF_SH ST_GATE bias_reference
 
 * power-on reset
 * XCPOR lifts POR with the AVDD ramp and a sink of about 8 nA drains it, so POR holds the csa's
@@ -61,14 +61,21 @@ XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 
 * power-on hold for HIT
 * READY rises once AVDD is above about 2.7 V, the bandgap and the IREF master both carry current,
-* and a settling time has passed. The ramp-timed POR misses supply ramps slower than about 35 us.
-Xready AVDD VSS PGATE BG_PGATE VBG ST_GATE READY bias_ready
+* DET has stayed near AVDD, and a settling time has passed. The ramp-timed POR misses supply
+* ramps slower than about 35 us.
+Xready AVDD VSS PGATE BG_PGATE VBG VBG_TAP DET_LOW DET_OPEN READY bias_ready
+
+* detector bias
+Xdetector AVDD VSS IREF ST_GATE DET_OPEN DET DET_LOW bias_detector
 
 * wire load estimates
 CW1 IREF VSS 20f
 CW2 VCOM VSS 10f
 CW13 VCOM_GATE VSS 5f
 CW14 READY VSS 20f
+CW15 DET VSS 20f
+CW16 DET_OPEN VSS 10f
+CW17 DET_LOW VSS 10f
 CW3 IB_CSA VSS 20f
 CW4 IB_SF VSS 20f
 CW5 IB_SH VSS 20f
@@ -196,11 +203,12 @@ CW6 START VSS 5f
 .ends bias_bandgap_core
 
 * copies of the bandgap current
-.subckt bias_reference AVDD VSS PGATE VBG VTH VREF_SH ST_GATE
+.subckt bias_reference AVDD VSS PGATE VBG VBG_TAP VTH VREF_SH ST_GATE
 
-* VBG, a copy into R_SET
+* VBG, a copy into R_SET, tapped at 0.7 for the power-on check
 XMVBG VBG PGATE AVDD AVDD sg13_hv_pmos w=3u l=60u
-XRVBG VBG VSS VSS rppd w=0.5u l=2335u
+XRVBG1 VBG VBG_TAP VSS rppd w=0.5u l=700u
+XRVBG2 VBG_TAP VSS VSS rppd w=0.5u l=1635u
 
 * threshold and shaper reference
 * R_TH is the threshold trim: VTH - VREF_SH = V_BG l(R_TH) / l(R_SET), 40 mV at 77 um.
@@ -222,13 +230,14 @@ XMSTD ST_GATE ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u
 
 * wire load estimates
 CW1 VBG VSS 10f
+CW5 VBG_TAP VSS 5f
 CW2 VTH VSS 10f
 CW3 VREF_SH VSS 10f
 CW4 ST_GATE VSS 5f
 .ends bias_reference
 
 * supply level and bias detector with its settling timer
-.subckt bias_ready AVDD VSS PGATE BG_PGATE VBG ST_GATE READY
+.subckt bias_ready AVDD VSS PGATE BG_PGATE VBG VBG_TAP DET_LOW DET_OPEN READY
 
 * AVDD divider, SENSE = 4/9 AVDD, so it meets V_BG at 2.7 V
 * rhigh keeps the divider near 0.5 uA in 2 mm of resistor; only the ratio sets the trip point.
@@ -252,25 +261,55 @@ XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=2u l=8u             ; long loads for a 
 XM4 LOW MIRROR VSS VSS sg13_hv_nmos w=2u l=8u
 XMKEEP LOW PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u             ; one master unit, 50 nA against the 1 uA tail
 
-* bandgap current against the reference
-* Below about 1.8 V of AVDD the bandgap copies are starved, so VBG sits below SENSE and the level
-* comparator alone would release. BANDGAP_LOW stays high, and clears the timer, until a bandgap unit
-* sinks more than 0.8 uA from the IREF master.
-XMBGREF BANDGAP_LOW PGATE AVDD AVDD sg13_hv_pmos w=32u l=8u ng=16  ; sixteen master units, 0.8 uA
-XMBGCOPY BANDGAP_LOW ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u      ; one bandgap unit, 0.91 to 1.11 uA
+* bandgap current against a pnp
+* Below about 1.8 V of AVDD the bandgap is starved, so VBG sits below SENSE and the level
+* comparator alone would release. BANDGAP_LOW stays high, and clears the timer, until 0.7 VBG
+* exceeds the Vbe of a pnp on two master units, so until VBG is above 71 to 86 % of its value
+* from 70 to 0 C. Neither side follows IREF but for Vbe's UT ln(IREF), so the check holds over
+* 0.75 to 1.25 uA, where a bandgap unit against master units could not: the unit (0.91 to 1.11 uA)
+* does not follow IREF, and a reference low enough for 1.25 uA let a supply stalled at 1.6 V
+* pass with 0.75 uA.
+XMVBE VBE PGATE AVDD AVDD sg13_hv_pmos w=4u l=8u ng=2          ; two master units
+XQVBE VSS VSS VBE pnpMPA a=2p p=6u                              ; the bandgap's unit
+XMGTAIL GTAIL PGATE AVDD AVDD sg13_hv_pmos w=4u l=8u ng=2       ; two master units
+XMG1 GMIRROR VBE GTAIL GTAIL sg13_hv_pmos w=20u l=4u ng=2       ; 80 um2, offset well under 1 % of Vbe
+XMG2 BANDGAP_LOW VBG_TAP GTAIL GTAIL sg13_hv_pmos w=20u l=4u ng=2
+XMG3 GMIRROR GMIRROR VSS VSS sg13_hv_nmos w=2u l=8u            ; long loads for a low offset
+XMG4 BANDGAP_LOW GMIRROR VSS VSS sg13_hv_nmos w=2u l=8u
 
 * settling timer
 * The IREF master charges CT, so without it the timer never runs.
 XMCHARGE TIMER PGATE AVDD AVDD sg13_hv_pmos w=2u l=16u        ; half a master unit, 25 nA
 XMCLEAR TIMER LOW VSS VSS sg13_hv_nmos w=1u l=1u              ; microamps against the 25 nA charge
 XMBGCLEAR TIMER BANDGAP_LOW VSS VSS sg13_hv_nmos w=1u l=1u
+XMDETCLEAR TIMER DET_CLEAR VSS VSS sg13_hv_nmos w=1u l=1u
+
+* clear pulse on each rising edge of DET_LOW
+* A level would close a loop through the timer, the bypass and DET, with no DC state between the
+* two, and the operating point failed on it; DET_LOW itself holds READY low for as long as it lasts.
+XCEDGE DET_LOW DET_CLEAR cap_cmim w=18u l=18u                 ; 0.5 pF
+XREDGE1 DET_CLEAR NEDGE VSS rhigh w=0.5u l=675u               ; 4 MOhm, a pulse of some 3 us
+XREDGE2 NEDGE VSS VSS rhigh w=0.5u l=675u
+XMCLAMP DET_CLEAR VSS VSS VSS sg13_hv_nmos w=1u l=1u          ; drain junction stops the falling edge near -0.6 V
 XCT TIMER VSS cap_cmim w=36u l=36u                            ; 2 pF, some 110 us to the inverter
 
-* two inverters to the rails
+* inverter and NOR to the rails
+* DET_LOW pulls READY down in one gate, before the cleared timer closes the DET bypass, whose
+* step on DET reaches IN as tens of fC.
 XMINP1 TIMERB TIMER AVDD AVDD sg13_hv_pmos w=1u l=4u          ; long, CT passes its trip point slowly
 XMINN1 TIMERB TIMER VSS VSS sg13_hv_nmos w=1u l=4u
-XMINP2 READY TIMERB AVDD AVDD sg13_hv_pmos w=2u l=0.5u        ; drives one gate in the comparator
+XMINP2 READY_PULL TIMERB AVDD AVDD sg13_hv_pmos w=2u l=0.5u
+XMINP3 READY DET_LOW READY_PULL AVDD sg13_hv_pmos w=2u l=0.5u  ; drives one gate in the comparator
 XMINN2 READY TIMERB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMINN3 READY DET_LOW VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* DET bypass release, an earlier trip point on the timer
+* A weak PMOS puts the trip near the NMOS threshold, some 0.45 V below TIMERB's, so the bypass
+* opens 25 to 45 us before READY rises and the small step of its opening settles while HIT is held.
+XMOPP1 OPENB TIMER AVDD AVDD sg13_hv_pmos w=0.5u l=8u         ; weak, low trip point
+XMOPN1 OPENB TIMER VSS VSS sg13_hv_nmos w=2u l=1u
+XMOPP2 DET_OPEN OPENB AVDD AVDD sg13_hv_pmos w=1u l=0.5u
+XMOPN2 DET_OPEN OPENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * wire load estimates
 CW1 SENSE VSS 10f
@@ -280,4 +319,60 @@ CW4 LOW VSS 5f
 CW5 TIMER VSS 5f
 CW6 TIMERB VSS 5f
 CW7 BANDGAP_LOW VSS 5f
+CW10 VBE VSS 5f
+CW11 GTAIL VSS 5f
+CW12 GMIRROR VSS 5f
+CW8 READY_PULL VSS 2f
+CW9 OPENB VSS 5f
+CW13 DET_CLEAR VSS 5f
 .ends bias_ready
+
+* detector bias, a low-pass copy of AVDD, with its bypass and its drift check
+.subckt bias_detector AVDD VSS IREF ST_GATE DET_OPEN DET DET_LOW
+
+* low-pass from AVDD, 2.5 MOhm and 40 pF
+* The detector's charge divides between the amplifier and this capacitor in the ratio of 40 pF to
+* 1 pF, so the count threshold in fC rises by 2.5 %; 10 pF would have cost 10 %. A 20 mV AVDD step
+* reaches IN as some 20 mV x 1 pF x 0.16 us / 100 us, 0.03 fC, and draws 0.2 nA after it. The
+* detector's leakage, at most 200 pA at 70 C, drops 0.5 mV here.
+XRDET1 AVDD NDET1 VSS rhigh w=0.5u l=169u                     ; 500 kOhm units
+XRDET2 NDET1 NDET2 VSS rhigh w=0.5u l=169u
+XRDET3 NDET2 NDET3 VSS rhigh w=0.5u l=169u
+XRDET4 NDET3 NDET4 VSS rhigh w=0.5u l=169u
+XRDET5 NDET4 DET VSS rhigh w=0.5u l=169u                      ; 2.5 MOhm in all
+XCDET1 DET VSS cap_cmim w=81u l=81u
+XCDET2 DET VSS cap_cmim w=81u l=81u
+XCDET3 DET VSS cap_cmim w=81u l=81u
+XCDET4 DET VSS cap_cmim w=81u l=81u                           ; 40 pF in all
+
+* bypass, closed while the channel is held
+* It follows a 10 us ramp with 40 pF, some 13 uA, from 1.5 V of AVDD on.
+XMBYPASS DET DET_OPEN AVDD AVDD sg13_hv_pmos w=2u l=1u
+
+* drift check, DET against AVDD less 30 mV
+* The offset is a bandgap unit through rppd, V_BG l(R_OFFSET)/l(R_SET), so it follows neither the
+* rppd sheet, IREF nor temperature. Without bandgap current it is zero, and the hold stands anyway.
+XROFFSET AVDD TAP VSS rppd w=0.5u l=58u                       ; 30 mV at V_BG / R_SET
+XMOFFSET TAP ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u          ; one bandgap unit
+
+* comparator
+* The pair's inputs sit at AVDD. Its sources ride on the body effect well below the loads' drains,
+* so an NMOS pair works there where a PMOS pair would need a rail above AVDD.
+XMCTAIL CTAIL IREF VSS VSS sg13_hv_nmos w=0.5u l=2u           ; a tenth of the reference unit
+XMC1 CMIRROR TAP CTAIL VSS sg13_hv_nmos w=8u l=4u ng=2        ; 32 um2, offset small against 30 mV
+XMC2 COUT DET CTAIL VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC3 CMIRROR CMIRROR AVDD AVDD sg13_hv_pmos w=4u l=4u
+XMC4 COUT CMIRROR AVDD AVDD sg13_hv_pmos w=4u l=4u
+XMC5 DET_OK COUT AVDD AVDD sg13_hv_pmos w=8u l=4u             ; twice a load against the sink below
+XMC6 DET_OK IREF VSS VSS sg13_hv_nmos w=0.5u l=4u             ; a twentieth of the reference unit
+XMC7 DET_LOW DET_OK AVDD AVDD sg13_hv_pmos w=1u l=0.5u
+XMC8 DET_LOW DET_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* wire load estimates
+CW1 DET VSS 20f
+CW2 TAP VSS 5f
+CW3 CTAIL VSS 2f
+CW4 CMIRROR VSS 2f
+CW5 COUT VSS 2f
+CW6 DET_OK VSS 3f
+.ends bias_detector

@@ -1,6 +1,6 @@
 * timeshaped-beta-channel, one counting channel
-.subckt channel AVDD DVDD VSS IN IREF TEST_SMALL TEST_LARGE HIT
-Xbias  AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY bias
+.subckt channel AVDD DVDD VSS IN DET IREF TEST_SMALL TEST_LARGE HIT
+Xbias  AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
 Xcsa   AVDD VSS IN IN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
 Xsf    AVDD VSS CSA_OUT SF_OUT IB_SF follower
 Xsh    AVDD VSS SF_OUT SH_OUT VREF_SH IB_SH shaper

@@ -37,7 +37,11 @@ Ports
    * - IN
      - input
      - VCOM (about 1.2 V)
-     - detector anode; the cathode is biased at AVDD
+     - detector anode
+   * - DET
+     - output
+     - AVDD through a low-pass of about 100 us
+     - detector cathode bias; the detector sits between IN and DET
    * - IREF
      - input
      - about 0.65 V
@@ -613,7 +617,7 @@ circuits and the results above.
      - 0.18 um CMOS, 5 V, simulated at 4.5 to 5.5 V and -40 to 85 C (Tables 1 to 4); the
        detector cathode at 5 V (Section 2)
      - IHP SG13G2 sg13_hv devices, AVDD 3.0 to 3.6 V, 0 to 70 C; HIT on a 1.2 V DVDD; the
-       cathode at AVDD
+       cathode on DET, AVDD through a 100 us low-pass
      - sg13_hv are the kit's 3.3 V devices. Above 70 C the detector leakage becomes a large
        share of the 1 nA feedback current.
    * - Feedback capacitor

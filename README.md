@@ -320,7 +320,8 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 | AVDD | supply | 3.0 to 3.6 V | analog supply |
 | DVDD | supply | 1.08 to 1.32 V | logic supply of the output stage and the up-shifters |
 | VSS | ground | 0 V | common ground of both supplies |
-| IN | input | VCOM (about 1.2 V) | detector anode; the cathode is biased at AVDD |
+| IN | input | VCOM (about 1.2 V) | detector anode |
+| DET | output | AVDD through a low-pass of about 100 us | detector cathode bias; the detector sits between IN and DET |
 | IREF | input | about 0.65 V | 1 uA reference current; it biases the blocks but does not set the threshold |
 | TEST_SMALL | input | DVDD logic | high steps the injection node by 25 mV (0.5 fC) |
 | TEST_LARGE | input | DVDD logic | high steps the injection node by 100 mV (2 fC) |
