@@ -66,7 +66,7 @@ XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 Xready AVDD VSS PGATE BG_PGATE VBG VBG_TAP DET_LOW DET_OPEN READY bias_ready
 
 * detector bias
-Xdetector AVDD VSS IREF ST_GATE DET_OPEN DET DET_LOW bias_detector
+Xdetector AVDD VSS ST_GATE DET_OPEN DET DET_LOW bias_detector
 
 * wire load estimates
 CW1 IREF VSS 20f
@@ -270,7 +270,7 @@ XMKEEP LOW PGATE AVDD AVDD sg13_hv_pmos w=2u l=8u             ; one master unit,
 * does not follow IREF, and a reference low enough for 1.25 uA let a supply stalled at 1.6 V
 * pass with 0.75 uA.
 XMVBE VBE PGATE AVDD AVDD sg13_hv_pmos w=4u l=8u ng=2          ; two master units
-XQVBE VSS VSS VBE pnpMPA a=2p p=6u                              ; the bandgap's unit
+XQVBE VSS VSS VBE pnpMPA a=2p p=6u                              ; the bandgap core's unit
 XMGTAIL GTAIL PGATE AVDD AVDD sg13_hv_pmos w=4u l=8u ng=2       ; two master units
 XMG1 GMIRROR VBE GTAIL GTAIL sg13_hv_pmos w=20u l=4u ng=2       ; 80 um2, offset well under 1 % of Vbe
 XMG2 BANDGAP_LOW VBG_TAP GTAIL GTAIL sg13_hv_pmos w=20u l=4u ng=2
@@ -304,8 +304,8 @@ XMINN2 READY TIMERB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMINN3 READY DET_LOW VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * DET bypass release, an earlier trip point on the timer
-* A weak PMOS puts the trip near the NMOS threshold, some 0.45 V below TIMERB's, so the bypass
-* opens 25 to 45 us before READY rises and the small step of its opening settles while HIT is held.
+* A weak PMOS puts the trip near the NMOS threshold, some 0.5 V below TIMERB's, so the bypass
+* opens 30 to 70 us before READY rises and the small step of its opening settles while HIT is held.
 XMOPP1 OPENB TIMER AVDD AVDD sg13_hv_pmos w=0.5u l=8u         ; weak, low trip point
 XMOPN1 OPENB TIMER VSS VSS sg13_hv_nmos w=2u l=1u
 XMOPP2 DET_OPEN OPENB AVDD AVDD sg13_hv_pmos w=1u l=0.5u
@@ -328,7 +328,7 @@ CW13 DET_CLEAR VSS 5f
 .ends bias_ready
 
 * detector bias, a low-pass copy of AVDD, with its bypass and its drift check
-.subckt bias_detector AVDD VSS IREF ST_GATE DET_OPEN DET DET_LOW
+.subckt bias_detector AVDD VSS ST_GATE DET_OPEN DET DET_LOW
 
 * low-pass from AVDD, 2.5 MOhm and 40 pF
 * The detector's charge divides between the amplifier and this capacitor in the ratio of 40 pF to
@@ -357,14 +357,16 @@ XMOFFSET TAP ST_GATE VSS VSS sg13_hv_nmos w=2u l=20u          ; one bandgap unit
 
 * comparator
 * The pair's inputs sit at AVDD. Its sources ride on the body effect well below the loads' drains,
-* so an NMOS pair works there where a PMOS pair would need a rail above AVDD.
-XMCTAIL CTAIL IREF VSS VSS sg13_hv_nmos w=0.5u l=2u           ; a tenth of the reference unit
+* so an NMOS pair works there where a PMOS pair would need a rail above AVDD. Its sinks are
+* bandgap copies: sinks on IREF pulled its nodes below VSS with AVDD at 0 V, and the operating
+* point of the startup decks failed at IREF 1.25 uA.
+XMCTAIL CTAIL ST_GATE VSS VSS sg13_hv_nmos w=0.5u l=40u        ; an eighth of a bandgap unit
 XMC1 CMIRROR TAP CTAIL VSS sg13_hv_nmos w=8u l=4u ng=2        ; 32 um2, offset small against 30 mV
 XMC2 COUT DET CTAIL VSS sg13_hv_nmos w=8u l=4u ng=2
 XMC3 CMIRROR CMIRROR AVDD AVDD sg13_hv_pmos w=4u l=4u
 XMC4 COUT CMIRROR AVDD AVDD sg13_hv_pmos w=4u l=4u
 XMC5 DET_OK COUT AVDD AVDD sg13_hv_pmos w=8u l=4u             ; twice a load against the sink below
-XMC6 DET_OK IREF VSS VSS sg13_hv_nmos w=0.5u l=4u             ; a twentieth of the reference unit
+XMC6 DET_OK ST_GATE VSS VSS sg13_hv_nmos w=0.5u l=80u         ; a sixteenth of a bandgap unit
 XMC7 DET_LOW DET_OK AVDD AVDD sg13_hv_pmos w=1u l=0.5u
 XMC8 DET_LOW DET_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
 

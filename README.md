@@ -22,7 +22,15 @@ too.
 
 At power-up the bias block holds HIT low until AVDD is above about 2.7 V, the bandgap carries its
 current and a timer of about 110 us has run. A ramp-timed POR resets Cf and bypasses the VCOM filter
-during fast ramps, and the level-based hold covers ramps too slow for it to fire.
+during fast ramps, and the level-based hold covers ramps too slow for it to fire. The bandgap check
+compares 0.7 V_BG with the Vbe of a pnp, so it holds over IREF from 0.75 to 1.25 uA.
+
+The detector's cathode goes to DET, which follows AVDD through 2.5 MOhm and 40 pF (100 us), so a
+20 mV AVDD step puts some 0.03 fC on IN instead of 20 fC. The detector's charge divides between the
+csa and that capacitor, which costs 2.5 % of the signal. A PMOS bypass holds DET at AVDD while the
+channel is held and opens some 40 us before READY rises. A comparator on AVDD - DET of 30 mV
+(V_BG times a ratio of rppd) pulls READY low at once, clears the timer and so closes the bypass
+again, for supply ramps or steps that DET cannot follow.
 
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
 and MP3B common-centroid, the 25:1 mirror as a common-centroid array around MN2 and the input pair
