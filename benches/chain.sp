@@ -9,7 +9,7 @@ Vavdd AVDD 0 {vdd}
 .options method=gear reltol=1e-4 klu
 .control
 set deck = chain
-save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst)
 tran 20n 110u
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,9 @@
 .param small_rise=1 small_high=10u large_rise=1 large_high=10u
 
 Vdvdd DVDD 0 {dvdd}
-Iref AVDD IREF dc {iref} ac 1
+* IREF, from iref_start times its value up to it between ramp_from and ramp_to
+.param iref_start=1 ramp_from=1n ramp_to=2n
+Iref AVDD IREF dc {iref} ac 1 pwl(0 {iref*iref_start} {ramp_from} {iref*iref_start} {ramp_to} {iref})
 
 * detector, cathode on the channel's filtered bias DET
 Xdet IN DET detector q={event_charge} t0={event_start} period={event_period} count={event_count}
@@ -24,6 +26,7 @@ Xch AVDD DVDD 0 IN DET IREF TEST_SMALL TEST_LARGE HIT channel
 Chit HIT 0 20f
 
 * POR's sink is some 8 nA against 0.2 pF to AVDD, so the operating point search can settle with POR
-* up and the csa in reset, and then falls back to a transient operating point. A nodeset at VSS
-* sends it to the state at rest, and a deck that ramps AVDD from 0 V starts there too.
-.nodeset v(xch.por)=0
+* up and the csa in reset, and then falls back to a transient operating point. Nodesets of POR and
+* the csa's reset RST at VSS send it to the state at rest, and a deck that ramps AVDD from 0 V
+* starts there too.
+.nodeset v(xch.por)=0 v(xch.rst)=0

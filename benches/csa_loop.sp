@@ -12,11 +12,11 @@ Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
 
 * bias block and detector, no events
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 Xdet IN DET detector q=0 count=0
 
 * csa opened at the OTA's inverting input
-Xcsa AVDD 0 IN INN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
+Xcsa AVDD 0 IN INN CSA_OUT VCOM IB_CSA IFB_CSA RST csa
 
 * loop probe: a voltage source in the loop and a current source into the forward side
 Vprobe INN IN dc 0 ac 0

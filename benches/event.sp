@@ -9,7 +9,7 @@ Vavdd AVDD 0 {vdd}
 .options method=gear reltol=1e-4
 .control
 set deck = event
-save v(hit) v(xch.csa_out) v(xch.sh_out) v(xch.vref_sh) v(xch.vth) v(xch.xbias.vbg) v(xch.por)
+save v(hit) v(xch.csa_out) v(xch.sh_out) v(xch.vref_sh) v(xch.vth) v(xch.xbias.vbg) v(xch.por) v(xch.rst)
 tran 20n 9u
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ Vavdd AVDD 0 {vdd}
 .options method=gear reltol=1e-4 klu
 .control
 set deck = idle
-save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg) v(xch.por)
+save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg) v(xch.por) v(xch.rst)
 tran 10n 30u
 meas tran avdd_current avg i(vavdd) from=20u to=30u
 meas tran dvdd_current avg i(vdvdd) from=20u to=30u

@@ -5,7 +5,7 @@ model_comparator: trip points from a slow triangle on SH_OUT
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 
 * from VREF_SH up by 80 mV and back at 5 mV/us, through 10 kOhm
 Vtriangle DRIVE 0 pwl(0 @vref_sh@ 1u @vref_sh@ 17u {@vref_sh@ + 0.08} 33u @vref_sh@)

@@ -6,7 +6,7 @@ model_pulse: least height of a small-event pulse on SH_OUT that HIT counts, by b
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 
 * the shape of SH_OUT for a small event in the csa deck, scaled to its peak, from 0.5 us
 Vpulse DRIVE 0 pwl(@pulse@)

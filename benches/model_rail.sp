@@ -5,7 +5,7 @@ model_rail: node A of the comparator against its input, swept up from far below 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 
 * SH_OUT from 200 mV under VREF_SH to 100 mV over it; the sweep starts with HIT low and stays on that branch
 Vin DRIVE 0 @vref_sh@

@@ -5,7 +5,7 @@ model_shaper: follower and shaper from a stepped CSA_OUT, the comparator as load
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iref AVDD IREF 1u
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 
 * CSA_OUT from its rest level, down 20 mV at 1 us and 180 mV more at 3 us, through 1 kOhm
 Vstep DRIVE 0 pwl(0 @csa_rest@ 1u @csa_rest@ 1.005u {@csa_rest@ - 0.02} 3u {@csa_rest@ - 0.02} 3.005u {@csa_rest@ - 0.2})

@@ -10,7 +10,7 @@ Isecond DET IN pulse(0 {0.5f/4n} 13u 2n 2n 2n 100u 1)
 .options method=gear reltol=1e-4 klu
 .control
 set deck = pair
-save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.vref_sh) v(xch.vth)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst) v(xch.vref_sh) v(xch.vth)
 tran 10n 25u
 set wr_singlescale
 set wr_vecnames

@@ -13,9 +13,9 @@ VDVDD DVDD 0 {dvdd}
 IREF AVDD IREF 1u
 
 * bias block, detector and csa with its loop closed, then the follower
-Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET bias
+Xbias AVDD 0 IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST bias
 Xdet IN DET detector q=0 count=0
-Xcsa AVDD 0 IN IN CSA_OUT VCOM IB_CSA IFB_CSA POR csa
+Xcsa AVDD 0 IN IN CSA_OUT VCOM IB_CSA IFB_CSA RST csa
 Xsf AVDD 0 CSA_OUT SF_OUT IB_SF follower
 
 * shaper opened at the amplifier's output

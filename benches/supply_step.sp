@@ -10,10 +10,10 @@ Bsine AVDD AVDD_STEP V = 0.005*sin(2*pi*1e6*(time - 120u))*(time > 120u)*(time <
 * 2 fC at 150 us, 20 us after the sine
 .param event_charge=2f event_start=150u event_period=10u event_count=1
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 set deck = supply_step
-save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.ready) v(avdd) v(det)
+save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst) v(xch.ready) v(avdd) v(det)
 tran 20n 162u
 set wr_singlescale
 set wr_vecnames

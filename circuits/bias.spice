@@ -1,5 +1,5 @@
 * bias currents and reference voltages
-.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET
+.subckt bias AVDD VSS IREF VCOM VREF_SH VTH IB_CSA IFB_CSA IB_SF IB_SH IB_CMP IB_ST POR READY DET RST
 
 * With AVDD at 0 V and DVDD up, the operating point of this block failed at the slow corners for
 * some orders of the lines below, so the startup decks add a 100 GOhm shunt on every node.
@@ -65,6 +65,20 @@ XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 * ramps slower than about 35 us.
 Xready AVDD VSS PGATE BG_PGATE VBG VBG_TAP DET_LOW DET_OPEN READY bias_ready
 
+* csa reset
+* RST holds the csa's switches on at the full AVDD level for as long as the DET bypass is closed,
+* so the csa is reset after every supply ramp, however slow, and released 30 to 70 us before READY
+* rises. POR alone peaks near 2.2 V after a 10 us ramp at the slow corners, where the switches to
+* VCOM at 1.3 V are barely on, and does not fire at all on ramps slower than about 35 us.
+* RST falls as a ramp of several microseconds, so the switches close off slowly and their channel
+* charge leaves by the VCOM side; a fast edge put some 6 mV on the filtered VCOM node through
+* XMFAST. The slow pull-down is a long NMOS on AVDD: a sink mirrored from the bandgap made the
+* operating point at rest fail.
+XMRSTP RST DET_OPEN AVDD AVDD sg13_hv_pmos w=1u l=0.5u
+XMRSTN RST DET_OPEN NRST VSS sg13_hv_nmos w=1u l=0.5u
+XMRSTS NRST AVDD VSS VSS sg13_hv_nmos w=0.5u l=100u             ; weak, about a microampere
+XCRST RST VSS cap_cmim w=26u l=26u                              ; 1 pF
+
 * detector bias
 Xdetector AVDD VSS ST_GATE DET_OPEN DET DET_LOW bias_detector
 
@@ -75,6 +89,8 @@ CW13 VCOM_GATE VSS 5f
 CW14 READY VSS 20f
 CW15 DET VSS 20f
 CW16 DET_OPEN VSS 10f
+CW18 RST VSS 20f
+CW19 NRST VSS 2f
 CW17 DET_LOW VSS 10f
 CW3 IB_CSA VSS 20f
 CW4 IB_SF VSS 20f

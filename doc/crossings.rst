@@ -198,3 +198,50 @@ READY rises, and the margin is how far SH_OUT stayed below VTH from the release 
 
 The 100 us ramp is also a row of the sign-off run, ``startup_slow_ramp``, with its event at 260 us
 (benches/startup_slow.sp), so CI holds it at every corner.
+
+Reference current range
+-----------------------
+
+The channel is specified for IREF from 0.75 to 1.25 uA. Most bias currents follow IREF, while the
+count threshold rests on V_BG R_TH / R_SET and moves only through MP2's tail. The start-up at both
+ends is a row of the sign-off run at every corner (benches ``startup_iref_low`` and
+``startup_iref_high``). The threshold and the idle supply current at both ends come from single
+runs on the nominal die: the threshold and idle decks of ``signoff sim ... --samples 0`` at tt and
+slow_cold, copied with ``.param iref=0.75u`` or ``1.25u`` after the harness include and run with
+``ngspice -b``, on revision bee3e2a (extracted csa, other blocks schematic, DET in place and the
+csa's earlier reset, which neither figure depends on at rest).
+
+.. list-table:: Threshold and supply current against IREF (nominal die)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0.75 uA
+     - tt, 1 uA
+     - tt, 1.25 uA
+     - slow_cold, 0.75 uA
+     - slow_cold, 1 uA
+     - slow_cold, 1.25 uA
+   * - Threshold (fC)
+     - 0.2391
+     - 0.2375
+     - 0.2375
+     - 0.2594
+     - 0.2594
+     - 0.2625
+   * - Threshold over noise
+     - 9.51
+     - 9.76
+     - 9.95
+     - 11.47
+     - 11.78
+     - 12.27
+   * - Idle supply current, AVDD and DVDD (uA)
+     - 128.35
+     - 166.6
+     - 204.77
+     - 126.95
+     - not run
+     - 202.91
+
+At 1.25 uA the channel draws about 205 uA, over the 200 uA of the supply row, which the
+specification sets at typical and which CI holds at IREF = 1 uA.

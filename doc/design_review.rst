@@ -220,7 +220,8 @@ read for smaller faults. These rows carry on the numbering.
        IREF; at slow_cold with 1.15 to 1.25 uA it never did, and HIT stayed low with no other
        symptom than a failed self-test.
      - serious
-     - IREF range of 0.75 to 1.25 uA; READY's check TBD_READY_FIX.
+     - IREF range of 0.75 to 1.25 uA. READY's bandgap check compares 0.7 V_BG with the Vbe of
+       a pnp on two master units, which depends on IREF only through UT ln(IREF).
      - ``startup_iref_low`` and ``startup_iref_high`` at every corner (both events counted);
        threshold and supply current at both ends in ``doc/crossings.rst``.
    * - 20
@@ -232,11 +233,11 @@ read for smaller faults. These rows carry on the numbering.
        1/(2 pi R Cf) near the crossover, and only about 30 MOhm keeps the loss under 7 degrees.
      - serious
      - IN and CSA_OUT return to VCOM through separate switches that open while the comparator is
-       held, so the feedback factor never exceeds Cf / (C_in + Cf).
+       held, so the feedback factor never exceeds Cf / (C_in + Cf). Their gate RST is held at
+       AVDD until the DET bypass opens and then falls as a 15 us ramp.
      - Every startup deck prints CSA_OUT's largest distance from its own 1 us moving average
-       from the end of the ramp to READY (rows ``startup_swing`` and ``startup_slow_swing``,
-       under 50 mV) and counts a 0.3 fC event 5 us after READY rises (``*_small`` rows);
-       ``csa_phase_margin`` unchanged.
+       from the end of the ramp to READY (rows ``*_swing``, under 50 mV) and counts a 0.3 fC
+       event 5 us after READY rises (rows ``*_small_counted``); ``csa_phase_margin``.
    * - 21
      - A DET bypass timed by POR fails the slow ramp. POR does not fire on a 100 us ramp, so DET
        would end it 2 V below AVDD and drive 20 nA into IN, four times what MP2 returns.
@@ -256,9 +257,11 @@ read for smaller faults. These rows carry on the numbering.
        model bench's fit instead of moving a model figure, while the specification wants one
        circuit fault to move a figure of the model.
      - serious
-     - TBD_MODEL_FIX
-     - Row ``model_threshold`` at every corner and the planted fault TBD_FAULT, which it
-       catches.
+     - The model's fit windows follow a faster or slower return, and the fall law falls back to
+       the small test step where 0.3 fC is not counted, so the model fits a slipped circuit.
+     - Row ``model_threshold`` (the model's count threshold under 0.3 fC) at every corner, and the
+       planted fault ``tests/faults/feedback_length.patch`` (XMPFB at 2 um instead of 8 um, about
+       4.6 nA of return current), which it catches at tt and slow_hot.
    * - 24
      - Every deck holding the csa set a 1 TOhm shunt on every node. It hid nothing then (the
        extracted csa's 80 nets without a DC path are resistor bodies), but it would hide a
@@ -273,8 +276,11 @@ read for smaller faults. These rows carry on the numbering.
        interdigitated in one row, the folding sinks had no dummies, no ring surrounded the
        devices on IN, and antenna rules were not run.
      - minor
-     - TBD_LAYOUT_FIX
-     - ``signoff/csa.toml`` (drc, lvs, pex, ``csa_phase_margin``); TBD_ANTENNA.
+     - Redrawn: MN2 on MN1's centroid (the script asserts it to 1 nm), MP2 source-left like MP3A
+       and MP3B, the input pair cross-coupled in two rows with dummies, the folding sinks in two
+       rows ending on dummies, and a substrate ring round MP2's well and the reset switches.
+     - ``signoff/csa.toml`` (drc, lvs, pex, ``csa_phase_margin``); ``make antenna``, the kit's
+       antenna deck, in ``make test``, since signoff does not check antennas.
    * - 26
      - ``csa_step_mv`` read the peak of the step's ringing, about 7 % above the settled step, so
        the spread printed (7.1 %) was not that of the settled step (8.4 %).

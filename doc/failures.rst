@@ -283,7 +283,54 @@ filtered node recovers slowly through XMFAST, and the OTA drags VCOM down to 1.0
 from its 17.5 kOhm follower until XMRSTO opens near 25 us. These did not fix it (schematic):
 XMRSTO up to 16u/0.5u, XMRSTI from 0.5u to 4u wide, a short from IN to the filtered node (which
 also broke the slow_hot operating point), and PMOS switches in the VCOM well driven from a local
-inverter on POR (75 mV at slow_cold, worse at tt with VCOM dragged to 0.92 V).
+inverter on POR (75 mV at slow_cold, worse at tt with VCOM dragged to 0.92 V). POR at twice its
+capacitance and sink (0.4 pF and 16 nA) gave 411 mV at slow_cold and 393 mV at slow_hot.
+
+The switches now take RST from the bias block, high at the full AVDD level until the DET bypass
+opens, 30 to 70 us before READY. With a plain inverter edge, the swing grew to 929 mV at tt: the
+channel charge of XMFAST landed on the 8 pF filtered VCOM node, some 6 mV, and the csa turned it
+into a 0.75 V step that MP2 returned over 15 us. RST now falls as a ramp of about 15 us (0.2 uA into
+1 pF), so the switches close off slowly and their charge leaves by the VCOM side. The swing is then
+28.2 mV at tt, 20.0 mV at slow_cold and 2.6 mV at fast_hot, and the csa is reset at the end of every
+ramp, however slow (startup deck, one run a corner, extracted csa, branch of revision aac12c8).
+
+Channel: AVDD steps counted through the detector
+-----------------------------------------------
+Every bench returned the detector's cathode to AVDD, so each millivolt that AVDD moved within the
+shaping band put 1 fC on IN. At tt a +1 mV AVDD step with 100 ns edges gave a stray pulse on each
+edge, while with the cathode on a quiet source a 10 mV step gave none. The channel now gives the
+cathode its own output DET, AVDD through 2.5 MOhm and 40 pF. A first cut with 10 MOhm and 10 pF lost
+9 % of the CSA step, since the detector's charge divides between the csa and the filter capacitor
+(194.4 mV without the filter, 177.5 mV with 10 pF, 189.8 mV with 40 pF, chain at tt). With 10 MOhm
+in fifteen units, the startup decks' 100 GOhm shunts pulled DET 2 to 8 mV low, and five units of
+500 kOhm leave about 0.25 mV.
+
+Bias: DET's drift check as a level
+----------------------------------
+The first drift check cleared READY's timer for as long as AVDD - DET exceeded 30 mV. That closed a
+loop through the timer, the bypass and DET with no DC state between its two ends, and the idle
+deck's operating point failed at tt. The check now pulls READY low directly and clears the timer
+with a pulse of about 3 us on each rising edge (idle supply 166.61 uA at tt).
+
+Bias: READY over the reference current range
+--------------------------------------------
+READY waited until a bandgap unit (0.91 to 1.11 uA, independent of IREF) sank more than sixteen IREF
+master units (0.8 IREF). At slow_cold with IREF of 1.15 to 1.25 uA it never did and HIT stayed low.
+Twelve master units passed 1.25 uA, but then a supply held at 1.6 V released READY at 0.75 uA
+(bias block alone, AVDD held at steps from 1.4 to 2.6 V). The check now compares 0.7 V_BG with the
+Vbe of a pnp on two master units, which depends on IREF only through UT ln(IREF). READY first rose
+at 2.75 to 2.82 V of AVDD at all four corners with IREF of 0.75 and 1.25 uA.
+
+Startup decks: operating point with every supply at 0 V
+-------------------------------------------------------
+With the drift check's sinks on IREF, the operating point at AVDD = 0 V failed for IREF of
+1.25 uA at tt and slow_cold and of 0.75 uA at slow_cold, and after the sinks moved to the bandgap
+gate it still failed for 0.75 uA at slow_cold and for the 100 us ramp at slow_hot, through gmin
+stepping, source stepping and the transient fallback. KLU, 5e10 and 3e11 Ohm shunts and more
+iterations did not help, and 2e11 Ohm helped one case and broke another. With DVDD at 0 V too, the
+search converged in both failing cases with the 100 GOhm shunt, and failed in both without it
+(ngspice on the decks' own netlists, operating point alone). The startup decks now raise DVDD over
+the first microsecond, still before AVDD, and keep the shunt.
 
 Model: pulse width of a small event in the undershoot at slow_hot
 -----------------------------------------------------------------

@@ -21,9 +21,12 @@ figure when it lies outside 1.1 to 1.3 V, because the bandgap's zero-current sta
 too.
 
 At power-up the bias block holds HIT low until AVDD is above about 2.7 V, the bandgap carries its
-current and a timer of about 110 us has run. A ramp-timed POR resets Cf and bypasses the VCOM filter
-during fast ramps, and the level-based hold covers ramps too slow for it to fire. The bandgap check
-compares 0.7 V_BG with the Vbe of a pnp, so it holds over IREF from 0.75 to 1.25 uA.
+current and a timer of about 110 us has run. The bandgap check compares 0.7 V_BG with the Vbe of a
+pnp, so it holds over IREF from 0.75 to 1.25 uA. Until 30 to 70 us before READY rises, the bias
+block's RST holds IN and CSA_OUT at VCOM through two switches of their own and bypasses the csa's
+VCOM filter. No switch sits across Cf, so the reset closes no loop with a feedback factor above
+Cf / (C_in + Cf), and RST falls as a 15 us ramp so that the switches' charge leaves by the VCOM side.
+A ramp-timed POR also holds the comparator during fast ramps.
 
 The detector's cathode goes to DET, which follows AVDD through 2.5 MOhm and 40 pF (100 us), so a
 20 mV AVDD step puts some 0.03 fC on IN instead of 20 fC. The detector's charge divides between the
