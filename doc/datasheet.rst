@@ -45,7 +45,8 @@ Ports
    * - IREF
      - input
      - about 0.65 V
-     - 1 uA reference current; it biases the blocks but does not set the threshold
+     - reference current, 1 uA nominal, 0.75 to 1.25 uA; it biases the blocks but does not set
+       the threshold
    * - TEST_SMALL
      - input
      - DVDD logic
@@ -75,7 +76,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - Reference current into IREF
-     - 1 uA
+     - 0.75 to 1.25 uA, 1 uA nominal
    * - Detector capacitance
      - 1 pF
    * - Detector leakage
@@ -91,7 +92,10 @@ The range ends at 70 C because the detector leakage flows through the feedback P
 its 1 nA.
 
 At power-up HIT stays low until AVDD has passed about 2.7 V and the bandgap carries its current,
-and then for a further 110 to 130 us. Events are counted from that point on, which in the
+and then for a further 110 to 130 us at IREF = 1 uA (about 90 us at 1.25 uA and 150 us at
+0.75 uA, since the IREF master charges the timer). Until 30 to 70 us before that, RST holds IN and
+CSA_OUT at VCOM and the DET bypass holds DET at AVDD. If AVDD later moves faster than DET can follow,
+by more than about 30 mV, HIT is held again at once and the whole sequence restarts. Events are counted from that point on, which in the
 startup, startup_slow and startup_ramp runs came 110 to 131 us after the ramp passed 2.7 V, for
 ramps of 10 us to 1 ms. The start-up benches apply DVDD
 before the AVDD ramp, and no other order was run. Every figure below is held at four sign-off
@@ -530,11 +534,13 @@ counts a second at fast_hot, where the threshold is lowest against the noise.
 Layout
 ------
 
-The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and measures 152.1 um
-by 130.6 um. MP3A, MP2 and MP3B are common-centroid, the 25:1 mirror is a common-centroid array
-around MN2, and the input pair is cross-coupled. ``signoff run signoff/csa.toml`` finds no DRC
-error and an LVS match (clean-clone CI runs of revisions 0a26f07 and ef21ffe). The other blocks
-exist as schematics only.
+The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and measures 153.1 um
+by 130.6 um. MP3A, MP2 and MP3B are common-centroid in one orientation, the 25:1 mirror is a
+common-centroid array with MN2 on its centroid, the input pair is cross-coupled in two rows with
+dummies, the folding sinks end on dummies, and a substrate ring surrounds MP2 and the reset switches
+on IN. ``signoff run signoff/csa.toml`` finds no DRC error and an LVS match, and the kit's antenna
+deck (``make antenna``) finds no marker (clean-clone CI run of revision CI_REVISION). The other
+blocks exist as schematics only.
 
 .. figure:: csa_layout.png
 

@@ -36,8 +36,11 @@ channel is held and opens some 40 us before READY rises. A comparator on AVDD - 
 again, for supply ramps or steps that DET cannot follow.
 
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
-and MP3B common-centroid, the 25:1 mirror as a common-centroid array around MN2 and the input pair
-cross-coupled. The channel's benches simulate it extracted.
+and MP3B common-centroid in one orientation, the 25:1 mirror as a common-centroid array with MN2 on
+its centroid, the input pair cross-coupled in two rows with dummies, the folding sinks in two rows
+ending on dummies, and a substrate ring round MP2 and the reset switches on IN. The channel's benches
+simulate it extracted. signoff does not check antennas, so `make test` also runs the kit's antenna
+deck on the drawn csa (`make antenna`).
 
 ```
             TEST_SMALL TEST_LARGE (DVDD logic)
@@ -48,9 +51,10 @@ cross-coupled. The channel's benches simulate it extracted.
                      | INJ (bottom plate; top plate on IN)
  detector ---- IN ---+--> csa --> follower --> shaper --> comparator --> HIT (DVDD)
  (1 pF, Q pulse,        |  CSA_OUT      SF_OUT     SH_OUT        ^
-  leakage)              |                          ^ VREF_SH     | VTH
-                     VCOM, VFB <------ bias -------+-------------+
-                                        ^ IREF 1 uA
+  leakage,              |                          ^ VREF_SH     | VTH
+  cathode on DET)    VCOM, RST <------ bias -------+-------------+
+                                        |  ^ IREF 0.75 to 1.25 uA
+                           DET <--------+
 ```
 
 ## Results
@@ -359,7 +363,7 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 | VSS | ground | 0 V | common ground of both supplies |
 | IN | input | VCOM (about 1.2 V) | detector anode |
 | DET | output | AVDD through a low-pass of about 100 us | detector cathode bias; the detector sits between IN and DET |
-| IREF | input | about 0.65 V | 1 uA reference current; it biases the blocks but does not set the threshold |
+| IREF | input | about 0.65 V | reference current, 1 uA nominal, 0.75 to 1.25 uA; it biases the blocks but does not set the threshold |
 | TEST_SMALL | input | DVDD logic | high steps the injection node by 25 mV (0.5 fC) |
 | TEST_LARGE | input | DVDD logic | high steps the injection node by 100 mV (2 fC) |
 | HIT | output | DVDD logic | one pulse for each event above threshold; low while AVDD is off |
@@ -370,7 +374,7 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
 | layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
-| benches/ | ngspice decks, one a bench, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
+| benches/ | ngspice decks, one a bench, the harness that the channel decks include (channel_bench.spice: DVDD, IREF, the detector, the test-line drivers and the HIT load), the V_BG guard and the startup control steps they include, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
 | rtl/ | the self-test sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking Icarus bench and its reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk and SDC |
@@ -392,6 +396,7 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | Command | What it does |
 |---|---|
 | `make layout` | draws the csa into build/layout/csa.gds (`make layout-png` also renders doc/csa_layout.png) |
+| `make antenna` | the kit's antenna deck on the drawn csa; fails on any marker |
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
 | `make model CORNER=tt` | the model bench at one corner: block runs, then the model against the channel on the same events |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
@@ -399,22 +404,27 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make flow` | the sequencer through the stock OpenROAD flow, on two cores (FLOW_CORES) |
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
 | `make datasheet` | the plot benches at the sign-off corners, then the datasheet's plots in doc/ (matplotlib in build/venv) |
-| `make test` | the CI check: the measurement tests, the open items, the layout, then `signoff run` on each configuration |
+| `make test` | the CI check: the measurement tests, the open items, the layout and its antenna check, then `signoff run` on each configuration |
 
 `.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD),
 the kit and OpenROAD-flow-scripts, and calls `make test`.
 
 ## Open items
 
-signoff/pending lists what is not met, and `make test` prints it. It holds no row: in the CI run
-of ef21ffe every row of signoff/channel.toml and signoff/csa.toml is met. Known weaknesses that no
-row holds:
+signoff/pending lists what is not met, and `make test` prints it. It holds no row of
+signoff/channel.toml or signoff/csa.toml: in the CI run of CI_REVISION every row is met. It lists the
+parts not built yet, bit extraction from event intervals and a second channel. Known weaknesses
+that no row holds:
 
 - The model's width row is met with little to spare at slow_hot (9.53 % against 10 %).
 - The planted fault feedback_leg, a return current some 20 times too large, is caught by the pair
   row. Its 2 fC step is back within 120 mV of rest before CSA_OUT has rung out, so the model bench
   finds no constant-current return to fit there; the smaller slip feedback_length moves the model's
   threshold instead.
-- While POR holds the csa's reset switch at start-up, the extracted csa oscillates at about 17 MHz
-  at tt and slow_cold. HIT is held low then, so no row sees it; the fix needs a new csa layout
-  (doc/failures.rst).
+- The startup decks' operating point at AVDD = 0 V needs the 100 GOhm shunt and IREF at zero, and
+  other sizes of the csa's reset switches or other shunt values made it fail at a slow corner
+  (doc/failures.rst). A change near the power-on circuits can break it again.
+- V_BG moves between 1.18 and 1.23 V during the supply_step disturbances. The count is not
+  affected, but the bandgap's supply rejection has not been studied.
+- `make crossings` and `make datasheet` were not run on this revision, so doc/crossings.rst and the
+  datasheet's curves come from the earlier revisions they name, before DET and the new reset.
