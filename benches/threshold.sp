@@ -6,7 +6,7 @@ Vavdd AVDD 0 {vdd}
 * one event at 0.2 us; each run starts from the operating point, at rest
 .param event_charge=0.2f event_start=0.2u event_period=10u event_count=1
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * ngspice keeps vectors per plot, so the search state lives in variables, and an if condition
 * joins its words, so every test compares two plain vectors
@@ -44,8 +44,7 @@ repeat 7
   end
 end
 
-* noise at the comparator input, for the margin of the threshold over the noise; ngspice runs
-* .noise only on its sparse solver
+* noise at the comparator input, for the margin of the threshold over the noise
 op
 let vth_mv = (v(xch.vth) - v(xch.vref_sh))*1000
 set vth_mv = "$&vth_mv"
@@ -61,7 +60,6 @@ let por = v(xch.por)
 if por > 0.3
   set bandgap_ok = 0
 end
-option sparse
 noise v(xch.sh_out, xch.vth) Iref dec 10 100 1g
 let margin = $fired_peak/onoise_total
 let threshold = $high

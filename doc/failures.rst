@@ -492,3 +492,14 @@ The recovery bench, which steps the event charge up to 10 fC at slow_cold and fa
 signoff's default time-out. datasheet/datasheet.toml now gives it 60 minutes. The datasheet's
 benches also write to their own folder (build/datasheet/benches), because a folder inside the
 source tree was refused.
+
+Benches: KLU five times slower with DET and RST
+-----------------------------------------------
+The first clean-clone CI run with DET and the new reset was stopped after 37 minutes, still short
+of its last benches. The chain deck at tt took 461 s against 67 s before, and the self-test run
+364 s. The same chain deck cut to 25 us took 172 s on KLU and 33 s on the sparse solver with about
+the same number of time points (1956 against 1597), and neither the IREF waveform nor RST's
+capacitor changed that (ngspice on the deck's own netlist, four variants run side by side). Every
+deck now runs on the sparse solver, which the noise and threshold decks already used for .noise,
+and on which the supply_step deck's operating point also converged where KLU's failed.
+
