@@ -59,6 +59,30 @@ deck on the drawn csa (`make antenna`).
 
 ## Results
 
+The channel gained DET, the RST reset and the new power-on check after the run that the first table
+names, so its figures are those of the earlier circuit. The rows that this change added, and the
+rows it was meant to move, were run at every corner on the present circuit, in single runs of
+`signoff sim` and in the clean-clone CI run of revision b00f9da that was stopped after 37 minutes
+(csa extracted, other blocks schematic):
+
+| Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| AVDD steps of +-20 mV and a 5 mV 1 MHz sine count nothing, then 2 fC counts once (supply_step) | 1 | 1 | SS_SC | SS_SH | 1 | single runs |
+| Largest AVDD - DET during supply_step (mV) | under the 30 mV check | 20.0 | | | 20.3 | single runs |
+| Start-up from a 10 us ramp, 2 fC counted, no stray pulse; 0.3 fC after READY counted (startup) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | CI run of b00f9da |
+| CSA_OUT's largest distance from its 1 us moving average until READY, 10 us ramp (mV) (startup) | 50 | 27.2 | 24.8 | 22.8 | 18.8 | CI run of b00f9da |
+| The same from a 100 us ramp, counts and swing (mV) (startup_slow) | 1, 1, 50 | 1, 1, 0.63 | 1, 1, 0.57 | 1, 1, 0.56 | 1, 1, 0.51 | single runs |
+| Start-up at IREF 0.75 uA, counts and swing (mV) (startup_iref_low) | 1, 1, 50 | 1, 1, 33.7 | 1, 1, 33.6 | 1, 1, 20.5 | 1, 1, 18.2 | single runs |
+| Start-up at IREF 1.25 uA, counts and swing (mV) (startup_iref_high) | 1, 1, 50 | 1, 1, 29.1 | 1, 1, 38.9 | 1, 1, 42.9 | 1, 1, 2.9 | single runs |
+| Model's count threshold (fC) (model) | 0.3 | 0.23 | | 0.26 | 0.21 | CI run of b00f9da |
+| Model pulse width against the transistors, worst (%) (model) | 10 | 4.92 | | 9.71 | 7.65 | CI run of b00f9da |
+
+The single runs of startup_slow and the IREF decks (and the slow_cold and slow_hot cells of the
+startup_iref_high row) took RST's slow pull-down from a bandgap sink, which made the operating
+point at rest fail and was replaced by a long NMOS on AVDD before b00f9da; the startup deck gave
+the same counts and swings within 0.2 mV at tt and slow_hot with both. The model at slow_cold and
+the swing rows of the other decks on b00f9da were not reached before the run was stopped.
+
 Every figure below comes from the clean-clone CI run of revision ef21ffe (`bash .ci/run` with an
 empty HOME, 18 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF PASS,
 all 30 rows met) and on signoff/csa.toml (SIGNOFF PASS). The csa is
@@ -110,9 +134,10 @@ The crossings of process, supply and passives and the slow supply ramps are in d
 
 The three planted faults of signoff/channel.toml (a fast return of INJ, a feedback leg copied at
 the wrong size, and a sequencer that ignores the idle window) each failed their row in that run,
-and the layout fault of signoff/csa.toml failed LVS.
+and the layout fault of signoff/csa.toml failed LVS. signoff/channel.toml now has a fourth,
+feedback_length (XMPFB drawn 2 um long), aimed at the row model_threshold (see Channel model).
 
-The drawn csa is 152.1 um by 130.6 um (doc/csa_layout.png).
+The drawn csa is 153.1 um by 130.6 um (doc/csa_layout.png, `make layout` on the present revision).
 
 The model's width row is met at every corner. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
 event at slow_hot, which the transistors count for 295 ns and the model for 267 ns, 9.53 % short
