@@ -538,9 +538,9 @@ The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by layout/csa.py and 
 by 130.6 um. MP3A, MP2 and MP3B are common-centroid in one orientation, the 25:1 mirror is a
 common-centroid array with MN2 on its centroid, the input pair is cross-coupled in two rows with
 dummies, the folding sinks end on dummies, and a substrate ring surrounds MP2 and the reset switches
-on IN. ``signoff run signoff/csa.toml`` finds no DRC error and an LVS match, and the kit's antenna
-deck (``make antenna``) finds no marker (clean-clone CI run of revision CI_REVISION). The other
-blocks exist as schematics only.
+on IN. ``signoff run signoff/csa.toml`` finds no DRC error and an LVS match (revision 2ee7b92),
+and the kit's antenna deck (``make antenna``) finds no marker (revision 9f84c0d and later). The
+other blocks exist as schematics only.
 
 .. figure:: csa_layout.png
 

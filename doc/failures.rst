@@ -503,3 +503,10 @@ capacitor changed that (ngspice on the deck's own netlist, four variants run sid
 deck now runs on the sparse solver, which the noise and threshold decks already used for .noise,
 and on which the supply_step deck's operating point also converged where KLU's failed.
 
+The sparse solver did not bring CI back within its aim. In the next clean-clone run a threshold
+sample took 196 to 469 s against about 31 s before, and the operating point turned out to be the
+cost: 1,944 Newton iterations and 19 s for one at tt, against 862 iterations and 5 s on the channel
+before DET, RST and the redrawn csa. Nodesets on DET, the timer and the hold nodes, the 1 TOhm
+shunt (1,257 iterations), KLU, reltol of 1e-3 (1,139) and noopiter did not bring it near the old
+figure (ngspice on the threshold deck's own netlist, operating point alone). It is not fixed.
+
