@@ -493,20 +493,21 @@ signoff's default time-out. datasheet/datasheet.toml now gives it 60 minutes. Th
 benches also write to their own folder (build/datasheet/benches), because a folder inside the
 source tree was refused.
 
-Benches: KLU five times slower with DET and RST
------------------------------------------------
+Benches: KLU slower with DET and RST
+------------------------------------
 The first clean-clone CI run with DET and the new reset was stopped after 37 minutes, still short
-of its last benches. The chain deck at tt took 461 s against 67 s before, and the self-test run
-364 s. The same chain deck cut to 25 us took 172 s on KLU and 33 s on the sparse solver with about
-the same number of time points (1956 against 1597), and neither the IREF waveform nor RST's
-capacitor changed that (ngspice on the deck's own netlist, four variants run side by side). Every
-deck now runs on the sparse solver, which the noise and threshold decks already used for .noise,
-and on which the supply_step deck's operating point also converged where KLU's failed.
+of its last benches. The chain deck cut to 25 us took 172 s on KLU and 33 s on the sparse solver,
+with about the same number of time points (1956 against 1597), and neither the IREF waveform nor
+RST's capacitor changed that (ngspice on the deck's own netlist, four variants run side by side).
+Every deck now runs on the sparse solver, which the noise and threshold decks already used for
+.noise, and on which the supply_step deck's operating point also converged where KLU's failed.
+These runs and the CI runs of this entry shared the machine with the processes of an earlier CI
+run that had been stopped by its folder name and went on running, so their seconds are high by an
+unknown factor; the side-by-side ratios and the iteration counts below do not depend on it.
 
-The sparse solver did not bring CI back within its aim. In the next clean-clone run a threshold
-sample took 196 to 469 s against about 31 s before, and the operating point turned out to be the
-cost: 1,944 Newton iterations and 19 s for one at tt, against 862 iterations and 5 s on the channel
-before DET, RST and the redrawn csa. Nodesets on DET, the timer and the hold nodes, the 1 TOhm
+The operating point of the channel now takes 1,944 Newton iterations at tt, against 862 before DET,
+RST and the redrawn csa. Nodesets on DET, the timer and the hold nodes, the 1 TOhm
 shunt (1,257 iterations), KLU, reltol of 1e-3 (1,139) and noopiter did not bring it near the old
-figure (ngspice on the threshold deck's own netlist, operating point alone). It is not fixed.
+figure (ngspice on the threshold deck's own netlist, operating point alone). It is not fixed, and
+its effect on the CI time was not measured on a quiet machine when this was written.
 
