@@ -511,3 +511,14 @@ shunt (1,257 iterations), KLU, reltol of 1e-3 (1,139) and noopiter did not bring
 figure (ngspice on the threshold deck's own netlist, operating point alone). It is not fixed, and
 its effect on the CI time was not measured on a quiet machine when this was written.
 
+Channel: operating point at rest lost at slow_cold with the csa on RST
+----------------------------------------------------------------------
+In the clean-clone CI run of a51cea9 the chain deck at slow_cold gave no figure: its operating
+point failed through gmin and source stepping, and the transient fallback started with POR at
+2.43 V and RST at 3.0 V. The same deck's operating point alone failed on the sparse solver and on
+KLU, with and without the 1 TOhm shunt, without RST's nodeset, with RST's pull-down or capacitor
+taken out, with nodesets on DET, the timer and DET_OPEN, and with a plain IREF source. With the
+csa's reset port on POR instead of RST it converged at once (ngspice on the deck's own netlist,
+operating point alone). It is not fixed: the csa's switches need RST at the slow corners, so the
+next step is an operating point that holds with them, not a return to POR.
+
