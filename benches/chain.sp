@@ -6,7 +6,7 @@ Vavdd AVDD 0 {vdd}
 * events at 10, 20 ... 100 us
 .param event_charge=2f event_start=10u event_period=10u event_count=10
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set deck = chain
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst)

@@ -4,7 +4,7 @@ idle: supply current of the settled channel with no events
 * AVDD current includes the 1 uA reference, which the bench draws from AVDD
 Vavdd AVDD 0 {vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set deck = idle
 save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg) v(xch.por) v(xch.rst)

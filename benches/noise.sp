@@ -32,7 +32,9 @@ let expected = sqrt(4*1.380649e-23*$kelvin*$resistance)
 let ratio = onoise_spectrum[0]/expected
 set rppd_ratio = "$&ratio"
 
-* signal of the small event at the same nodes
+* signal of the small event at the same nodes; ngspice runs .noise only on its sparse solver, so
+* the faster KLU solver comes in here
+option klu
 tran 2n 6u
 meas tran v_bg find v(xch.xbias.vbg) at=3u
 meas tran por_rest max v(xch.por) from=0 to=3u

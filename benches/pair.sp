@@ -7,7 +7,7 @@ Vavdd AVDD 0 {vdd}
 .param event_charge=2f event_start=10u event_period=100u event_count=1
 Isecond DET IN pulse(0 {0.5f/4n} 13u 2n 2n 2n 100u 1)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set deck = pair
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst) v(xch.vref_sh) v(xch.vth)

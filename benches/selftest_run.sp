@@ -7,7 +7,7 @@ Vavdd AVDD 0 {vdd}
 .param event_charge=2f event_start=5u event_period=100u event_count=1
 .param small_rise=15u large_rise=55u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set deck = selftest_run
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst)

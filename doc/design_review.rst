@@ -233,8 +233,9 @@ read for smaller faults. These rows carry on the numbering.
        1/(2 pi R Cf) near the crossover, and only about 30 MOhm keeps the loss under 7 degrees.
      - serious
      - IN and CSA_OUT return to VCOM through separate switches that open while the comparator is
-       held, so the feedback factor never exceeds Cf / (C_in + Cf). Their gate RST is held at
-       AVDD until the DET bypass opens and then falls as a 15 us ramp.
+       held, so the feedback factor never exceeds Cf / (C_in + Cf). Their gate RST is held
+       within 1 % of AVDD, from a capacitor that the supply ramp charges, until the DET bypass
+       opens, and then falls as a 15 us ramp.
      - Every startup deck prints CSA_OUT's largest distance from its own 1 us moving average
        from the end of the ramp to READY (rows ``*_swing``, under 50 mV) and counts a 0.3 fC
        event 5 us after READY rises (rows ``*_small_counted``); ``csa_phase_margin``.

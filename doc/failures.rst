@@ -511,6 +511,15 @@ shunt (1,257 iterations), KLU, reltol of 1e-3 (1,139) and noopiter did not bring
 figure (ngspice on the threshold deck's own netlist, operating point alone). It is not fixed, and
 its effect on the CI time was not measured on a quiet machine when this was written.
 
+With RST on ARM (see the next entry) KLU is the faster solver again: the chain deck cut to 25 us at
+slow_cold took 20 s on KLU and 36 s on the sparse solver, and one operating point 2.0 s against
+3.7 s at tt, with fill-ins of 5,008 and 10,849 non-zeroes in 3,850 equations (ngspice on the decks'
+own netlists, side by side on a quiet machine). The transient decks are back on KLU, and .noise on
+the sparse solver. The threshold search now alters the event's source in place instead of reading
+the netlist again for each halving, and takes the state at rest from its first run instead of a
+separate operating point: one sample at tt went from 65 s to 35 s with the same threshold and
+V_TH to the last digit (``signoff sim signoff/channel.toml threshold --corner tt --samples 2``).
+
 Channel: operating point at rest lost at slow_cold with the csa on RST
 ----------------------------------------------------------------------
 In the clean-clone CI run of a51cea9 the chain deck at slow_cold gave no figure: its operating
@@ -519,6 +528,32 @@ point failed through gmin and source stepping, and the transient fallback starte
 KLU, with and without the 1 TOhm shunt, without RST's nodeset, with RST's pull-down or capacitor
 taken out, with nodesets on DET, the timer and DET_OPEN, and with a plain IREF source. With the
 csa's reset port on POR instead of RST it converged at once (ngspice on the deck's own netlist,
-operating point alone). It is not fixed: the csa's switches need RST at the slow corners, so the
-next step is an operating point that holds with them, not a return to POR.
+operating point alone). The csa's switches need RST at the slow corners, so the fix had to be an
+operating point that holds with them, not a return to POR.
+
+Cause: the search for the operating point (dynamic gmin stepping) puts a conductance from every
+node to VSS and lowers it step by step. While it is large, the high-impedance nodes of the power-on
+checks (the AVDD divider, the timer on its 25 nA charge) sit where a channel still held would put
+them, so RST was at AVDD and the switches held IN at VCOM. Near 1e-8 S the timer and the checks
+flipped, RST fell, and IN, whose only other DC path is the nanoampere feedback leg, was left to a
+shunt that still outweighed it. The search could not follow that jump and failed. Tying the timer
+to AVDD through 1 kOhm made the same deck converge. A timer flipped to rest at VSS did not, until
+its clear line, which the power-on checks drive, was tied to its idle level too (ngspice on the
+deck's own netlist at slow_cold, operating point alone, variants run side by side).
+
+Fix: RST's driver draws on ARM, an 8 pF capacitor that the supply ramp lifts and a sink empties
+once the DET bypass opens, instead of on AVDD. RST then has no DC path to AVDD and sits at VSS in
+every operating point the search passes through, as it does at rest. The operating point at
+slow_cold converged by dynamic gmin stepping in 1,404 iterations (sparse) and 1,206 (KLU), and the
+chain deck at slow_cold counted all ten events (``signoff sim signoff/channel.toml chain --corner
+slow_cold --samples 0``). The cost: a clear after the release, on a drift of DET, finds ARM empty
+and leaves the csa to its feedback leg, which returns IN within the timer's 110 us.
+
+The first version kept a 0.5 pF capacitor on RST, which shared ARM's charge and left RST at 94 % of
+AVDD (2.82 V at slow_hot). The switches' source sits near VCOM, some 1.55 V during the start-up,
+so with the body effect they lost much of their drive, IN lagged VCOM by 60 mV during a kick at
+14 us, and CSA_OUT's swing in startup_iref_high at slow_hot rose from 42.9 mV to 72.6 mV against
+its 50 mV row. Without the capacitor RST sits within 1 % of ARM, and its slow fall comes from a
+14 nA sink on IREF into its own 70 fF: 44.7 mV there and 41.0 mV at slow_cold (single runs of
+``signoff sim`` with ``--samples 0``).
 

@@ -26,6 +26,8 @@ pnp, so it holds over IREF from 0.75 to 1.25 uA. Until 30 to 70 us before READY 
 block's RST holds IN and CSA_OUT at VCOM through two switches of their own and bypasses the csa's
 VCOM filter. No switch sits across Cf, so the reset closes no loop with a feedback factor above
 Cf / (C_in + Cf), and RST falls as a 15 us ramp so that the switches' charge leaves by the VCOM side.
+RST's driver draws on a capacitor that the supply ramp charges rather than on AVDD, so in every
+operating point RST is at VSS, as at rest.
 A ramp-timed POR also holds the comparator during fast ramps.
 
 The detector's cathode goes to DET, which follows AVDD through 2.5 MOhm and 40 pF (100 us), so a
