@@ -66,20 +66,13 @@ XCCOM VCOM VSS cap_cmim w=52u l=52u                          ; 4 pF
 Xready AVDD VSS PGATE BG_PGATE VBG VBG_TAP DET_LOW DET_OPEN READY bias_ready
 
 * csa reset
-* RST holds the csa's switches on, near the AVDD level, from the supply ramp until the DET bypass
-* opens, so the csa is reset after every supply ramp, however slow, and released 30 to 70 us before
-* READY rises. POR alone peaks near 2.2 V after a 10 us ramp at the slow corners, where the switches
-* to VCOM at 1.3 V are barely on, and does not fire at all on ramps slower than about 35 us.
-* RST falls as a ramp of some 15 us, so the switches close off slowly and their channel charge
-* leaves by the VCOM side; a fast edge put some 6 mV on the filtered VCOM node through XMFAST.
-* RST's driver draws on ARM, a capacitor that the supply ramp lifts and that drains once the bypass
-* opens, not on AVDD. So RST has no DC path to AVDD and sits at VSS in any operating point, as at
-* rest: with the driver on AVDD, the operating point search passed through states where the power-on
-* checks still held the channel, and the switches' flipping there lost it at slow_cold. A clear
-* after the release, on a drift of DET, finds ARM empty and leaves the csa to its feedback leg.
-* RST carries no capacitor of its own, so it sits within 1 % of ARM: the switches' source is near
-* VCOM, some 1.5 V, and with the body effect at the slow corners every 0.1 V of gate counts. Its
-* slow fall comes from a 14 nA sink into its 70 fF of gates and wire.
+* RST holds the csa's switches on from the supply ramp until the DET bypass opens, then falls over
+* some 15 us so that their channel charge leaves by the VCOM side. POR alone peaks near 2.2 V at the
+* slow corners and misses ramps slower than about 35 us.
+* The driver draws on ARM, which the ramp charges, rather than on AVDD, so RST has no DC path up and
+* the operating point search never flips the switches; it lost slow_cold when it could. RST carries
+* no capacitor of its own and sits within 1 % of ARM, since the body effect leaves the switches
+* little drive with their source near 1.5 V.
 XCARM ARM AVDD cap_cmim w=74u l=74u                             ; 8 pF, over 100 times RST's load
 XMARMS ARM DET_OPEN VSS VSS sg13_hv_nmos w=0.5u l=4u           ; some microamps, empties ARM in microseconds
 XMRSTP RST DET_OPEN ARM AVDD sg13_hv_pmos w=1u l=0.5u
