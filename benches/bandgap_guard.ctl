@@ -6,8 +6,10 @@ meas tran v_bg_low min v(xch.xbias.vbg) from=$guard_from to=$guard_to
 meas tran v_bg_high max v(xch.xbias.vbg) from=$guard_from to=$guard_to
 let v_bg_end = v(xch.xbias.vbg)[length(v(xch.xbias.vbg)) - 1]
 echo "v_bg = $&v_bg_end"
-meas tran por_start find v(xch.por) at=0
-meas tran rst_start find v(xch.rst) at=0
+let por_start = v(xch.por)[0]
+let rst_start = v(xch.rst)[0]
+echo "por_start = $&por_start"
+echo "rst_start = $&rst_start"
 set bandgap_ok = 0
 if (v_bg_low ge 1.1) & (v_bg_high le 1.3) & (por_start lt 0.3) & (rst_start lt 0.3)
   set bandgap_ok = 1

@@ -8,7 +8,9 @@
 .param event_charge=0 event_start=10u event_period=10u event_count=0
 .param small_rise=1 small_high=10u large_rise=1 large_high=10u
 
-Vdvdd DVDD 0 {dvdd}
+* DVDD, from dvdd_start times its value up to it over the first microsecond
+.param dvdd_start=1
+Vdvdd DVDD 0 pwl(0 {dvdd*dvdd_start} 1u {dvdd})
 * IREF, from iref_start times its value up to it between ramp_from and ramp_to
 .param iref_start=1 ramp_from=1n ramp_to=2n
 Iref AVDD IREF dc {iref} ac 1 pwl(0 {iref*iref_start} {ramp_from} {iref*iref_start} {ramp_to} {iref})
@@ -27,6 +29,5 @@ Chit HIT 0 20f
 
 * POR's sink is some 8 nA against 0.2 pF to AVDD, so the operating point search can settle with POR
 * up and the csa in reset, and then falls back to a transient operating point. Nodesets of POR and
-* the csa's reset RST at VSS send it to the state at rest, and a deck that ramps AVDD from 0 V
-* starts there too.
+* the csa's reset RST at VSS send it to the state at rest.
 .nodeset v(xch.por)=0 v(xch.rst)=0

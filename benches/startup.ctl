@@ -1,6 +1,6 @@
 * startup run, included in the control section of each startup deck with deck, stop and guard_from set
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst) v(xch.ready) v(avdd) v(kick)
-tran 20n $stop
+tran 20n $stop uic
 set wr_singlescale
 set wr_vecnames
 

@@ -2,20 +2,15 @@ startup: DVDD first, AVDD ramped over 10 us, 0.3 fC 5 us after READY rises, 2 fC
 .include channel_bench.spice
 .include startup_events.spice
 
-* The operating point has DVDD up and AVDD and IREF at 0, the state before the ramp; AVDD and
-* IREF then ramp from 2 us to 12 us
-.param iref_start=0 ramp_from=2u ramp_to=12u
+* DVDD comes up over the first microsecond, then AVDD and IREF ramp from 2 us to 12 us
+.param dvdd_start=0 iref_start=0 ramp_from=2u ramp_to=12u
 Vavdd AVDD 0 pwl(0 0 {ramp_from} 0 {ramp_to} {vdd})
 .param event_charge=2f event_start=200u event_period=20u event_count=1
 
-* With AVDD at 0 V most nodes float between devices that are all off, and the operating point
-* fails at the slow corners. A 100 GOhm shunt from every node to ground gives the solver a path;
-* it draws 12 pA at IN, about 1 % of the 1 nA return current. Decks that start from an operating
-* point at rest need no shunt. With IREF flowing at AVDD = 0 V, the search failed even with the
-* shunt at slow_hot (startup_slow) and at slow_cold with IREF 0.75 uA, so IREF ramps with AVDD,
-* as a reference current drawn from AVDD does. These decks stay on the sparse solver: with KLU
-* the operating point failed at slow_hot.
-.options method=gear reltol=1e-4 rshunt=1e11
+* The run starts with every node at 0 V (uic), as the chip does. An operating point at AVDD = 0 V
+* leaves most nodes floating between devices that are all off, and it failed at fast_hot even with a
+* 100 GOhm shunt on every node, so these decks need neither it nor the shunt.
+.options method=gear reltol=1e-4
 .control
 set deck = startup
 set stop = 220u

@@ -28,6 +28,17 @@ repeat 7
   let peak = middle*1e-15/4e-9
   alter @i.xdet.ievent[pulse] = [ 0 $&peak 0.2u 2n 2n 2n 10u 1 ]
   tran 5n 1.4u
+
+  * KLU's gmin stepping fails on a few mismatch samples, and ngspice then starts from a transient
+  * operating point with POR up; the sparse solver takes over from there
+  let por_start = v(xch.por)[0]
+  let v_bg_start = v(xch.xbias.vbg)[0]
+  if (por_start gt 0.3) | (v_bg_start lt 1.1) | (v_bg_start gt 1.3)
+    echo "threshold: operating point lost on KLU, run again on the sparse solver"
+    option sparse
+    tran 5n 1.4u
+  end
+
   let level = 0.5*vecmax(v(dvdd))
   let early = vecmax(v(hit) * (time lt 0.2u))
   let top = vecmax(v(hit))

@@ -79,6 +79,11 @@ XMN9 Y X2 VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMP10 HIT Y DVDD DVDD sg13_lv_pmos w=2u l=0.13u
 XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
+* While DVDD comes up with AVDD off, XMP9 only turns on near 0.8 V and the lv inverter from 0.4 V,
+* so HIT rose for some 0.13 us at slow_cold. A weak lv keeper holds Y up from 0.4 V while HIT is low;
+* XMN9 overrides it.
+XMKY Y HIT DVDD DVDD sg13_lv_pmos w=0.15u l=4u                 ; a few uA against XMN9
+
 * wire load estimates
 Cw1 TAIL VSS 5f
 Cw2 N1 VSS 5f

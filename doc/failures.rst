@@ -557,3 +557,33 @@ its 50 mV row. Without the capacitor RST sits within 1 % of ARM, and its slow fa
 14 nA sink on IREF into its own 70 fF: 44.7 mV there and 41.0 mV at slow_cold (single runs of
 ``signoff sim`` with ``--samples 0``).
 
+
+Start-up decks: operating point at AVDD = 0 V lost at fast_hot
+---------------------------------------------------------------
+In the clean-clone CI run of 7d3df9e every start-up deck at fast_hot gave no figure: the operating
+point with AVDD at 0 V failed through gmin and source stepping and the transient fallback, on the
+sparse solver and with the 100 GOhm shunt. Whether it converged turned on details that leave the DC
+problem unchanged, such as a capacitor on RST (ngspice on the deck's own netlist, three variants side
+by side), so the search had been passing by luck. Setting IREF's DC value to its value at t = 0 did
+not help either. The start-up decks now start from every node at 0 V (``tran ... uic``), which is
+the state of an unpowered chip, and need neither an operating point nor the shunt. DVDD, which the
+operating point used to hold up, now rises over the first microsecond.
+
+Comparator: HIT high while DVDD comes up
+----------------------------------------
+With the start-up decks starting from 0 V, HIT rose for 0.13 us at slow_cold (0.05 us at slow_hot)
+while DVDD passed 0.5 to 0.8 V with AVDD still off. XMP9, an hv PMOS, only lifts Y near 0.8 V of
+DVDD, while the lv inverter that drives HIT works from 0.4 V. A weak lv keeper (XMKY) from DVDD to Y,
+gated by HIT, now holds Y up from 0.4 V while HIT is low, and XMN9 overrides it on a hit. The
+start-up decks at slow_cold, slow_hot and fast_hot then counted exactly the 0.3 fC and 2 fC events
+(single runs of ``signoff sim`` with ``--samples 0``), and the chain's pulses at tt kept their
+width (0.610 to 0.612 us).
+
+Threshold: KLU's operating point lost on five samples
+-----------------------------------------------------
+In the same CI run 5 of the 120 threshold samples printed no threshold (tt 17 and 28, slow_cold 29
+and 30, slow_hot 12): KLU's gmin stepping failed on each of their seven runs and the transient
+fallback left POR up, while the sparse solver's operating point for .noise converged. The search
+now checks POR and V_BG at the start of each run and, when the operating point was lost, runs again
+on the sparse solver. On tt sample 17 that gave 0.2328 fC, as on its neighbours (ngspice on the
+sample's own netlist).
