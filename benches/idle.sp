@@ -9,6 +9,15 @@ Vavdd AVDD 0 {vdd}
 set deck = idle
 save i(vavdd) i(vdvdd) v(hit) v(xch.xbias.vbg) v(xch.por) v(xch.rst)
 tran 10n 30u
+
+* KLU's operating point is lost on a few mismatch samples, where ngspice falls back to a transient
+* one with POR up; the sparse solver runs those again
+let por_at_start = v(xch.por)[0]
+if por_at_start > 0.3
+  echo "idle: operating point lost on KLU, run again on the sparse solver"
+  option sparse
+  tran 10n 30u
+end
 meas tran avdd_current avg i(vavdd) from=20u to=30u
 meas tran dvdd_current avg i(vdvdd) from=20u to=30u
 let supply = -(avdd_current + dvdd_current)*1e6

@@ -36,6 +36,15 @@ set rppd_ratio = "$&ratio"
 * the faster KLU solver comes in here
 option klu
 tran 2n 6u
+
+* KLU's operating point is lost on a few mismatch samples, where ngspice falls back to a transient
+* one with POR up; the sparse solver runs those again
+let por_at_start = v(xch.por)[0]
+if por_at_start > 0.3
+  echo "noise: operating point lost on KLU, run again on the sparse solver"
+  option sparse
+  tran 2n 6u
+end
 meas tran v_bg find v(xch.xbias.vbg) at=3u
 meas tran por_rest max v(xch.por) from=0 to=3u
 meas tran baseline avg v(xch.sh_out) from=2u to=3u

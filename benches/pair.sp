@@ -12,6 +12,15 @@ Isecond DET IN pulse(0 {0.5f/4n} 13u 2n 2n 2n 100u 1)
 set deck = pair
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst) v(xch.vref_sh) v(xch.vth)
 tran 10n 25u
+
+* KLU's operating point is lost on a few mismatch samples, where ngspice falls back to a transient
+* one with POR up; the sparse solver runs those again
+let por_at_start = v(xch.por)[0]
+if por_at_start > 0.3
+  echo "pair: operating point lost on KLU, run again on the sparse solver"
+  option sparse
+  tran 10n 25u
+end
 set wr_singlescale
 set wr_vecnames
 

@@ -12,6 +12,15 @@ Vavdd AVDD 0 {vdd}
 set deck = selftest_run
 save v(hit) v(xch.csa_out) v(xch.xbias.vbg) v(xch.por) v(xch.rst)
 tran 20n 95u
+
+* KLU's operating point is lost on a few mismatch samples, where ngspice falls back to a transient
+* one with POR up; the sparse solver runs those again
+let por_at_start = v(xch.por)[0]
+if por_at_start > 0.3
+  echo "selftest_run: operating point lost on KLU, run again on the sparse solver"
+  option sparse
+  tran 20n 95u
+end
 set wr_singlescale
 set wr_vecnames
 

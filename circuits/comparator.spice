@@ -80,8 +80,9 @@ XMP10 HIT Y DVDD DVDD sg13_lv_pmos w=2u l=0.13u
 XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * While DVDD comes up with AVDD off, XMP9 only turns on near 0.8 V and the lv inverter from 0.4 V,
-* so HIT rose for some 0.13 us at slow_cold. A weak lv keeper holds Y up from 0.4 V while HIT is low;
-* XMN9 overrides it.
+* so HIT rose for some 0.1 us. XCY carries Y up with DVDD, and a weak lv keeper then holds it while
+* HIT is low; XMN9 overrides both.
+XCY Y DVDD cap_cmim w=5.8u l=5.8u                              ; 50 fF, four times Y's other load
 XMKY Y HIT DVDD DVDD sg13_lv_pmos w=0.15u l=4u                 ; a few uA against XMN9
 
 * wire load estimates

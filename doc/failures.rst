@@ -587,3 +587,20 @@ fallback left POR up, while the sparse solver's operating point for .noise conve
 now checks POR and V_BG at the start of each run and, when the operating point was lost, runs again
 on the sparse solver. On tt sample 17 that gave 0.2328 fC, as on its neighbours (ngspice on the
 sample's own netlist).
+
+The keeper alone did not hold at tt: in the next CI run (1863102) the start-up decks at tt still
+saw HIT high from 0.51 to 0.60 us, since XMP10, some 400 times stronger than the keeper, lifts HIT
+first when both turn on together near 0.4 V. A 50 fF capacitor from DVDD to Y (XCY) now carries Y
+up with DVDD before either inverter works, and the keeper holds it there. The start-up decks at tt,
+slow_cold and fast_hot and startup_slow at tt then counted both events (single runs of
+``signoff sim`` with ``--samples 0``). The same CI run lost KLU's operating point on chain tt sample
+7, so every deck on KLU now checks POR at its start and runs again on the sparse solver.
+
+CI time: the mismatch pulse width on a one-event deck
+-----------------------------------------------------
+The CI run of 1863102 took 29.5 minutes without reaching signoff/csa.toml: 21 minutes of channel
+rows (threshold 92 CPU-minutes, the chain's ten mismatch samples at tt 13) and 8.5 minutes of planted
+faults, in which the model bench at slow_cold for feedback_length is the longest. The mismatch
+samples of the pulse width now run benches/pulse.sp, one 2 fC event in 5 us, instead of the
+110 us chain: 7 s a sample against about 90 s, with the same widths within 1 ns on two samples
+(0.6302 and 0.6311 us against 0.6290 to 0.6306 and 0.6299 to 0.6314 us in the chain).
