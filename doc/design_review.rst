@@ -268,9 +268,10 @@ read for smaller faults. These rows carry on the numbering.
        extracted csa's 80 nets without a DC path are resistor bodies), but it would hide a
        floating gate.
      - minor
-     - Only the decks that start from AVDD = 0 V keep a shunt, and say why; the others run
-       without one.
-     - Every CI bench; the startup decks carry the reason beside their shunt.
+     - No deck sets a shunt. The decks at rest find their operating point without one, and the
+       start-up decks start from every node at 0 V (uic) instead of an operating point at
+       AVDD = 0 V, which failed at fast_hot even with a shunt.
+     - Every CI bench; the start-up decks carry the reason beside their options.
    * - 25
      - The drawn csa's matching fell short of its plan. MN2 sat 1.0 um above the centroid of MN1,
        MP3A and MP2 were drawn source-left and MP3B source-right, the input pair was

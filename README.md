@@ -61,69 +61,53 @@ deck on the drawn csa (`make antenna`).
 
 ## Results
 
-The channel gained DET, the RST reset and the new power-on check after the run that the first table
-names, so its figures are those of the earlier circuit. The rows that this change added, and the
-rows it was meant to move, were run at every corner on the present circuit, in single runs of
-`signoff sim` and in the clean-clone CI run of revision b00f9da that was stopped after 37 minutes
-(csa extracted, other blocks schematic):
-
-| Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
-|---|---|---|---|---|---|---|
-| AVDD steps of +-20 mV and a 5 mV 1 MHz sine count nothing, then 2 fC counts once (supply_step) | 1 | 1 | SS_SC | SS_SH | 1 | single runs |
-| Largest AVDD - DET during supply_step (mV) | under the 30 mV check | 20.0 | | | 20.3 | single runs |
-| Start-up from a 10 us ramp, 2 fC counted, no stray pulse; 0.3 fC after READY counted (startup) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | CI run of b00f9da |
-| CSA_OUT's largest distance from its 1 us moving average until READY, 10 us ramp (mV) (startup) | 50 | 27.2 | 24.8 | 22.8 | 18.8 | CI run of b00f9da |
-| The same from a 100 us ramp, counts and swing (mV) (startup_slow) | 1, 1, 50 | 1, 1, 0.63 | 1, 1, 0.57 | 1, 1, 0.56 | 1, 1, 0.51 | single runs |
-| Start-up at IREF 0.75 uA, counts and swing (mV) (startup_iref_low) | 1, 1, 50 | 1, 1, 33.7 | 1, 1, 33.6 | 1, 1, 20.5 | 1, 1, 18.2 | single runs |
-| Start-up at IREF 1.25 uA, counts and swing (mV) (startup_iref_high) | 1, 1, 50 | 1, 1, 29.1 | 1, 1, 38.9 | 1, 1, 42.9 | 1, 1, 2.9 | single runs |
-| Model's count threshold (fC) (model) | 0.3 | 0.23 | | 0.26 | 0.21 | CI run of b00f9da |
-| Model pulse width against the transistors, worst (%) (model) | 10 | 4.92 | | 9.71 | 7.65 | CI run of b00f9da |
-
-The single runs of startup_slow and the IREF decks (and the slow_cold and slow_hot cells of the
-startup_iref_high row) took RST's slow pull-down from a bandgap sink, which made the operating
-point at rest fail and was replaced by a long NMOS on AVDD before b00f9da; the startup deck gave
-the same counts and swings within 0.2 mV at tt and slow_hot with both. The model at slow_cold and
-the swing rows of the other decks on b00f9da were not reached before the run was stopped.
-
-Every figure below comes from the clean-clone CI run of revision ef21ffe (`bash .ci/run` with an
-empty HOME, 18 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF PASS,
-all 30 rows met) and on signoff/csa.toml (SIGNOFF PASS). The csa is
-extracted from its drawn layout and every other block is a schematic with estimated wire loads.
-Rows with mismatch use fixed seeds. ENC is a `.noise` estimate, since ngspice transients carry no
-device noise. V_BG comes from the event bench of `make datasheet` on revision 0a26f07, whose
-circuits and event deck ef21ffe keeps (it changed the model alone). The
-threshold sigma is held at tt alone, and its other cells give the sigma that the window row's mean
-and 3 sigma imply. An empty cell is a corner at which the specification does not hold that row.
-The crossings of process, supply and passives and the slow supply ramps are in doc/crossings.rst.
+Every figure below comes from the clean-clone CI run of revision 1845cdb (`bash .ci/run` with an
+empty HOME, 28 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF PASS,
+all 42 rows met) and on signoff/csa.toml (SIGNOFF PASS). The csa is extracted from its drawn layout
+and every other block is a schematic with estimated wire loads. Rows with mismatch use fixed seeds.
+ENC is a `.noise` estimate, since ngspice transients carry no device noise. V_BG is the chain
+bench's value at the end of its run. The threshold sigma is held at tt alone. An empty cell is a
+corner at which the specification does not hold that row. The crossings of process, supply and
+passives and the slow supply ramps are in doc/crossings.rst.
 
 | Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | 2 fC events counted once, of ten at 100 kHz (chain) | 10 | 10 | 10 | 10 | 10 | met |
-| Pulse width for 2 fC (us) (chain) | 0.4 to 1.5 | 0.61 | 0.70 | 0.74 | 0.55 | met |
-| CSA step for 2 fC (mV) (chain) | spread 15 % | 213.3 | 201.4 | 198.1 | 221.5 | met, spread 7.1 % |
-| CSA loop phase margin (deg) (csa_loop) | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+| Pulse width for 2 fC (us) (chain) | 0.4 to 1.5 | 0.61 | 0.70 | 0.74 | 0.54 | met |
+| Settled CSA step for 2 fC (mV) (chain) | within 15 % of tt | 191.2 | 176.0 | 175.1 | 206.7 | met, 8.4 % |
+| CSA loop phase margin (deg) (csa_loop) | 55 | 65.0 | 63.1 | 63.1 | 66.8 | met |
 | Shaper loop phase margin (deg) (shaper_loop) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
 | Bandgap loop phase margin (deg) (bandgap_loop) | 55 | 67.6 | 66.0 | 70.2 | 69.9 | met |
-| V_BG (V) (event, `make datasheet`) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
-| Start-up from a 10 us ramp, event counted, no stray pulse (startup) | 1 | 1 | 1 | 1 | 1 | met |
-| Start-up from a 100 us ramp, event counted, no stray pulse (startup_slow) | 1 | 1 | 1 | 1 | 1 | met |
-| Threshold, mean plus 3 sigma over 30 samples (fC) (threshold) | 0.3 | 0.245 | 0.271 | 0.265 | 0.223 | met |
-| Threshold mismatch sigma (fC) (threshold) | 0.05 | 0.0046 | 0.0055 | 0.0050 | 0.0041 | met |
-| Threshold over noise, mean less 3 sigma over 30 samples (threshold) | 5.5 | 9.08 | 11.05 | 9.51 | 7.28 | met |
-| ENC (e rms) (noise) | 300, stretch 200 | 152.2 | | 156.8 | | met, stretch met |
+| V_BG (V) (chain) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
+| Start-up from a 10 us ramp, 2 fC counted, no stray pulse (startup) | 1 | 1 | 1 | 1 | 1 | met |
+| The same, 0.3 fC 5 us after READY counted (startup) | 1 | 1 | 1 | 1 | 1 | met |
+| CSA_OUT's largest distance from its 1 us moving average until READY, 10 us ramp (mV) (startup) | 50 | 27.2 | 24.8 | 23.1 | 3.0 | met |
+| Start-up from a 100 us ramp, 2 fC and 0.3 fC counted (startup_slow) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| The same, swing (mV) (startup_slow) | 50 | 1.4 | 1.5 | 1.0 | 0.8 | met |
+| Start-up at IREF 0.75 uA, 2 fC and 0.3 fC counted (startup_iref_low) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| The same, swing (mV) (startup_iref_low) | 50 | 33.8 | 33.6 | 20.5 | 20.7 | met |
+| Start-up at IREF 1.25 uA, 2 fC and 0.3 fC counted (startup_iref_high) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| The same, swing (mV) (startup_iref_high) | 50 | 29.3 | 40.9 | 44.6 | 2.9 | met |
+| AVDD steps of +-20 mV and a 5 mV 1 MHz sine count nothing, then 2 fC counts once (supply_step) | 1 | 1 | 1 | 1 | 1 | met |
+| Largest AVDD - DET during supply_step (mV) (supply_step) | under the 30 mV check | 20.0 | 20.0 | 20.6 | 20.3 | printed |
+| Threshold, mean plus 3 sigma over 30 samples (fC) (threshold) | 0.3 | 0.248 | 0.271 | 0.267 | 0.227 | met |
+| Threshold mismatch sigma (fC) (threshold) | 0.05 | 0.0046 | | | | met |
+| Threshold over noise, mean less 3 sigma over 30 samples (threshold) | 5.5 | 9.14 | 11.08 | 9.54 | 7.29 | met |
+| ENC (e rms) (noise) | 300, stretch 200 | 153.6 | | 158.2 | | met, stretch met |
 | rppd thermal noise in `.noise` against 4kTR (noise) | 0.9 to 1.1 | 1.000 | | 1.000 | | met |
-| Idle supply current, AVDD and DVDD (uA) (idle) | 200 | 166.0 | | | | met |
+| Idle supply current, AVDD and DVDD (uA) (idle) | 200 | 166.5 | | | | met |
 | Self-test hits on rising edges, 0.5 fC and 2 fC (selftest_run) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Self-test hits after falling edges and outside every window (selftest_run) | 0 | 0 | 0 | 0 | 0 | met |
-| Self-test charge, small step (fC) (selftest_run) | 0.375 to 0.625 | 0.49 | 0.50 | 0.51 | 0.47 | met |
-| Self-test charge, large step (fC) (selftest_run) | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
+| Self-test charge, small step (fC) (selftest_run) | 0.375 to 0.625 | 0.51 | 0.52 | 0.53 | 0.48 | met |
+| Self-test charge, large step (fC) (selftest_run) | 1.5 to 2.5 | 1.82 | 1.92 | 1.95 | 1.73 | met |
 | 2 fC, then 0.5 fC 3 us later, both counted once (pair) | 2 | 2 | 2 | 2 | 2 | met |
-| Excursion of VREF_SH and of VTH - VREF_SH in the pair (mV) (pair) | | 1.69, 6.88 | 1.52, 6.34 | 1.48, 5.93 | 1.98, 7.14 | printed |
-| Pulse width for 2 fC over 10 mismatch samples (us) (chain) | 0.4 to 1.5 | 0.596 to 0.628 | | | | met |
-| Model pulse width against the transistors, worst (%) (model) | 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
+| Excursion of VREF_SH and of VTH - VREF_SH in the pair (mV) (pair) | | 1.69, 6.88 | 1.51, 6.34 | 1.48, 5.93 | 1.98, 7.13 | printed |
+| Pulse width for 2 fC over 10 mismatch samples (us) (pulse) | 0.4 to 1.5 | 0.605 to 0.636 | | | | met |
+| Model pulse width against the transistors, worst (%) (model) | 10 | 4.88 | 4.40 | 9.80 | 7.00 | met |
 | Model count less the transistors' count, 16 events (model) | 0 | 0 | 0 | 0 | 0 | met |
-| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.34 | 7.175 | 7.65 | 5.695 | met |
-| CSA loop phase margin, signoff/csa.toml (deg) (csa_loop) | 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.32 | 7.13 | 7.61 | 5.67 | met |
+| Model's count threshold (fC) (model) | 0.3 | 0.230 | 0.254 | 0.260 | 0.212 | met |
+| CSA loop phase margin, signoff/csa.toml (deg) (csa_loop) | 55 | 65.0 | 63.1 | 63.1 | 66.8 | met |
 
 | Figure (bench), no analog corner | Limit | Result | Status |
 |---|---|---|---|
@@ -134,16 +118,17 @@ The crossings of process, supply and passives and the slow supply ramps are in d
 | Hold slack, slow and fast corners, 5 % derate (ns) (sequencer_flow) | at least 0 | 0.537, 0.096 | met |
 | csa DRC errors and LVS (signoff/csa.toml) | 0, match | 0, match | met |
 
-The three planted faults of signoff/channel.toml (a fast return of INJ, a feedback leg copied at
-the wrong size, and a sequencer that ignores the idle window) each failed their row in that run,
-and the layout fault of signoff/csa.toml failed LVS. signoff/channel.toml now has a fourth,
-feedback_length (XMPFB drawn 2 um long), aimed at the row model_threshold (see Channel model).
+The four planted faults of signoff/channel.toml (a fast return of INJ, a feedback leg copied at
+the wrong size, a sequencer that ignores the idle window, and XMPFB drawn 2 um long) each failed
+their row in that run (selftest_large_fall, pair_counted, sequencer_bench and model_threshold), and
+the layout fault of signoff/csa.toml failed LVS. The kit's antenna deck found no marker on the drawn
+csa (`make antenna`, part of `make test`).
 
 The drawn csa is 153.1 um by 130.6 um (doc/csa_layout.png, `make layout` on the present revision).
 
-The model's width row is met at every corner. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
-event at slow_hot, which the transistors count for 295 ns and the model for 267 ns, 9.53 % short
-against the 10 % limit (see Channel model, and doc/failures.rst for the five attempts).
+The model's width row is met at every corner, with the least to spare at slow_hot (9.80 % against
+the 10 % limit), where its worst pulse is a 0.5 fC event 3 us after a 2 fC event (see Channel
+model, and doc/failures.rst for the five attempts).
 
 ## Channel model
 
@@ -439,25 +424,24 @@ the kit and OpenROAD-flow-scripts, and calls `make test`.
 ## Open items
 
 signoff/pending lists what is not met, and `make test` prints it. It holds no row of
-signoff/channel.toml or signoff/csa.toml, since every row was met wherever it was run, and it lists
-the parts not built yet, bit extraction from event intervals and a second channel. A whole CI run
-of the present revision had not finished when this was written, so the figures above come from the
-runs they name. Known weaknesses that no row holds:
+signoff/channel.toml or signoff/csa.toml, since every row was met in the run that Results names, and
+it lists the parts not built yet, bit extraction from event intervals and a second channel. Known
+weaknesses that no row holds:
 
-- Each operating point of the channel now takes some 1,900 Newton iterations, against 862 before
-  DET, RST and the redrawn csa (tt, ngspice on the decks' own netlists), and the threshold bench
-  solves eight of them for each of its 120 samples, so CI may run past its 30-minute aim. Neither
-  nodesets, the shunt, KLU nor a looser tolerance brought the count down.
+- Each operating point of the channel takes some 1,200 to 1,400 Newton iterations by dynamic gmin
+  stepping, and KLU loses it on about one mismatch sample in 25, where the decks run again on the
+  sparse solver. The threshold bench, eight operating points and seven transients for each of its
+  120 samples, is half of the CI's 172 CPU-minutes (87), and the model bench with its planted
+  fault runs the longest single jobs.
 
-- The model's width row is met with little to spare at slow_hot (9.53 % against 10 %).
+- The model's width row is met with little to spare at slow_hot (9.80 % against 10 %).
 - The planted fault feedback_leg, a return current some 20 times too large, is caught by the pair
   row. Its 2 fC step is back within 120 mV of rest before CSA_OUT has rung out, so the model bench
   finds no constant-current return to fit there; the smaller slip feedback_length moves the model's
   threshold instead.
-- The startup decks' operating point at AVDD = 0 V needs the 100 GOhm shunt and IREF at zero, and
-  other sizes of the csa's reset switches or other shunt values made it fail at a slow corner
-  (doc/failures.rst). A change near the power-on circuits can break it again.
-- V_BG moves between 1.18 and 1.23 V during the supply_step disturbances. The count is not
+- HIT rose for about 0.1 us while DVDD came up with AVDD off, until Y got a 50 fF capacitor to DVDD
+  and a keeper. The start-up decks now ramp DVDD over 1 us; slower DVDD ramps were not run.
+- V_BG moves between 1.17 and 1.23 V during the supply_step disturbances. The count is not
   affected, but the bandgap's supply rejection has not been studied.
 - `make crossings` and `make datasheet` were not run on this revision, so doc/crossings.rst and the
   datasheet's curves come from the earlier revisions they name, before DET and the new reset.
