@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
 // Real-number model of one counting channel, from detector charge to HIT, with parameters taken
-// from the block runs of benches/model.py. The CSA step returns through MP2 as I_fb (1 - exp(-V/UT)),
-// which gives both the constant-current return of large events and the resistive tail of small ones.
-// The follower, one extra pole and a CR-RC of equal time constants make SH_OUT, undershoot included,
-// and a comparator with a pole on rising inputs, a floor below rest, hysteresis and two delays makes
-// HIT. States advance in fixed steps by exact exponential updates, a charge counts from its own
-// time inside its step, and the model sleeps while the channel is at rest.
+// from the block runs of benches/model/model.py. The CSA step returns through MP2 as
+// I_fb (1 - exp(-V/UT)), which gives both the constant-current return of large events and the
+// resistive tail of small ones. The follower, one extra pole and a CR-RC of equal time constants
+// make SH_OUT, undershoot included, and a comparator with a pole on rising inputs, a floor below
+// rest, hysteresis and two delays makes HIT. States advance in fixed steps by exact exponential
+// updates, a charge counts from its own time inside its step, and the model sleeps while the
+// channel is at rest.
 module channel_model #(
     // tt values with the extracted csa: signoff sim signoff/channel.toml model --corner tt
     parameter real feedback_cap_ff   = 10.65,  // Cf

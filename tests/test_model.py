@@ -7,6 +7,7 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "model"))
 import model  # noqa: E402
 import modelfit  # noqa: E402
 from pulses import MeasureError, read_waves  # noqa: E402

@@ -8,11 +8,14 @@ import subprocess
 import sys
 import time as clock
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+
+# pulses.py is shared with the other benches, one folder up
+sys.path.insert(0, os.path.dirname(HERE))
+sys.path.insert(0, HERE)
 from pulses import MeasureError, pulses, read_waves  # noqa: E402
 import modelfit  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # event times of the block decks
 LARGE_AT, SMALL_AT, TEST_AT, PULSE_AT = 5e-6, 11e-6, 2e-6, 0.5e-6
@@ -49,7 +52,7 @@ def run_model(folder, name, parameters, events):
     binary = os.path.join(folder, "model_events.vvp")
     build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
                             os.path.join(ROOT, "model", "channel_model.sv"),
-                            os.path.join(ROOT, "benches", "model_events.sv")],
+                            os.path.join(HERE, "model_events.sv")],
                            cwd=folder, capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
@@ -77,9 +80,9 @@ class Bench:
         return os.path.join(self.folder, name)
 
     def spice(self, name, values=None):
-        """Fill in a deck from benches/, run it in ngspice and return its echoed figures. A deck of
+        """Fill in a deck from benches/model/, run it in ngspice and return its echoed figures. A deck of
         the whole channel must show that POR started low."""
-        with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        with open(os.path.join(HERE, f"{name}.sp")) as handle:
             deck = handle.read()
         fields = {"header": self.header, "netlist": self.netlist, "root": ROOT, **(values or {})}
         for key, value in fields.items():

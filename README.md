@@ -164,7 +164,7 @@ the step. The model sleeps while the channel is at rest; the count-loss run of 2
 2 fC (0.2 s at 100 kHz) took 62 to 79 s in Icarus at the four corners of the CI run of ef21ffe.
 Its defaults are the tt values below.
 
-The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
+The bench `model` (benches/model/model.py, `make model CORNER=tt`) takes every parameter from short block
 decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
 outside 1.1 to 1.3 V. The decks of the whole channel also refuse a run whose POR started high,
 which is what a failed operating point leaves when ngspice falls back to a transient one.
@@ -401,7 +401,8 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
 | layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
-| benches/ | ngspice decks, one a bench, the harness that the channel decks include (channel_bench.spice: DVDD, IREF, the detector, the test-line drivers and the HIT load), the V_BG guard and the startup control steps they include, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
+| benches/ | ngspice decks, one a bench, the harness that the channel decks include, the V_BG guard, the detector's bench model and the pulse measurement script; benches/README.md says what each deck drives and prints and where its run lands |
+| benches/model/ | the model bench: model.py, its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv |
 | rtl/ | the self-test sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking Icarus bench and its reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk and SDC |
