@@ -3,7 +3,7 @@ Crossings
 
 The sign-off corners pair slow transistors with cold or hot, high-value passives and 3.0 V, and fast
 transistors with hot, low-value passives and 3.6 V. The specification's ranges allow other
-combinations, so each block's shortest bench was run once at four crossings, and the start-up at
+combinations, so each block's shortest bench runs once at five crossings, and the start-up at
 slow supply ramps. The configuration is ``crossings/crossings.toml``, outside ``signoff/`` so that CI
 does not run it, and ``make crossings`` runs it (``signoff sim`` on every bench it lists, two cores by
 default). Every figure below comes from one such run, ``make crossings CROSSINGS_CORES=5`` on
@@ -38,6 +38,14 @@ mismatch).
      - 3.0
      - 0
      - bcs
+   * - fast_cold
+     - ff
+     - 3.6
+     - 0
+     - bcs
+
+fast_cold is fast_hot at the cold end of the temperature range. It came into the configuration
+after the run of 4be2d4b and has not been run, so the tables below have no column for it.
 
 Each figure is held to the sign-off limit of its row. At the four crossings every block still works
 and every row is met:

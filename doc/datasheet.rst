@@ -135,7 +135,8 @@ corners:
      - 70
      - bcs
 
-The block benches were also run at four crossings of these ranges (doc/crossings.rst).
+The block benches were also run at four crossings of these ranges, and a fifth, fast transistors
+at 0 C and 3.6 V, is configured but not yet run (doc/crossings.rst).
 
 Results
 -------
