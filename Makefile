@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: chain model sim unit layout layout-png antenna signoff test pending crossings sequencer flow datasheet clean
+.PHONY: chain model sim unit layout layout-png antenna signoff test pending crossings sequencer flow datasheet results clean
 
 # ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step
 chain: layout
@@ -76,6 +76,12 @@ build/venv/.matplotlib:
 	$(PYTHON) -m venv build/venv
 	build/venv/bin/pip install matplotlib
 	touch $@
+
+# results tables of README.md and doc/datasheet.rst and the model's defaults, from the run that
+# `make test` left in the checkout RUN
+RUN ?= .
+results:
+	$(PYTHON) doc/results.py --run $(RUN)
 
 # CI: measurement tests, the drawn layout, then the whole sign-off run; the verdict is its last line
 test: unit pending antenna signoff

@@ -24,7 +24,8 @@ script's log (post.log):
 | `make test` (`signoff run` on each configuration) | build/signoff/channel/spec/BENCH/CORNER/ |
 
 A mismatch sample runs in CORNER_sample_N beside the nominal folder. Each command also leaves
-spec/values.csv and spec/table.md beside the bench folders.
+spec/values.csv and spec/table.md beside the bench folders, and `make results` writes the tables
+of README.md and doc/datasheet.rst from those of `make test`.
 
 ## Decks and scripts
 
