@@ -19,9 +19,11 @@ script's log (post.log):
 
 | Command | Folder of one run |
 |---|---|
-| `signoff sim signoff/channel.toml BENCH --corner CORNER` | build/signoff/channel.sim.BENCH/spec/BENCH/CORNER/ |
+| `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` | build/signoff/CONFIG.sim.BENCH/spec/BENCH/CORNER/ |
 | the same with `--out build/NAME` | build/NAME/spec/BENCH/CORNER/ |
-| `make test` (`signoff run` on each configuration) | build/signoff/channel/spec/BENCH/CORNER/ |
+| `make test` (`signoff run` on each configuration) | build/signoff/CONFIG/spec/BENCH/CORNER/ |
+
+CONFIG is the name of a configuration in signoff/, such as channel or csa.
 
 A mismatch sample runs in CORNER_sample_N beside the nominal folder. Each command also leaves
 spec/values.csv and spec/table.md beside the bench folders, and `make results` writes the tables
