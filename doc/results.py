@@ -253,11 +253,17 @@ class Run:
         self.revision = revision or git_revision(root)
         self.configurations = {config["name"]: config for config in configurations(root)}
         self.values, self.statuses, self.reports = {}, {}, {}
+        # make test stops at the first configuration that fails, and the later ones hold nothing
         for name, config in self.configurations.items():
             folder = self.folder(name)
+            if not os.path.isdir(folder):
+                continue
             self.values[name] = read_values(os.path.join(folder, "spec", "values.csv"), config["corners"])
             self.statuses[name] = read_statuses(os.path.join(folder, "spec", "table.md"))
             self.reports[name] = read_report(os.path.join(folder, "report.json"))
+        if not self.reports:
+            raise ResultsError(f"{os.path.join(root, 'build', 'signoff')} holds no configuration's run; "
+                               f"make test leaves it")
 
     def folder(self, name):
         return os.path.join(self.root, "build", "signoff", name)
@@ -287,7 +293,7 @@ class Run:
         and does not: a row of the run's configuration missing from table.md, or a met row missing at one
         of its corners in values.csv."""
         config = self.configurations.get(name)
-        if config is None or row_name not in config["rows"]:
+        if name not in self.reports or row_name not in config["rows"]:
             return {}, ""
         row = config["rows"][row_name]
         about = row.get("about", row_name)
@@ -381,7 +387,7 @@ def fault_table(run):
     header = ["Planted fault", "Configuration", "Caught by", "Status"]
     rows = []
     for name, config in run.configurations.items():
-        for item in run.reports[name].get("checks", {}).get("faults", {}).get("items", []):
+        for item in run.reports.get(name, {}).get("checks", {}).get("faults", {}).get("items", []):
             caught = re.match(r"caught by (\S+):", item["text"])
             rows.append([item["name"], config["path"], caught.group(1) if caught else item["text"],
                          {"pass": "caught", "fail": "not caught"}.get(item["status"], item["status"])])
@@ -466,6 +472,7 @@ def view(run, name=None):
 def caption(project, run, kind):
     """Which run, its verdicts and its views, and what an empty cell means."""
     verdicts = " and ".join(f"SIGNOFF {run.reports[name]['verdict']} on {config['path']} ({view(run, name)})"
+                            if name in run.reports else f"nothing on {config['path']}, which it did not reach"
                             for name, config in run.configurations.items())
     return paragraph(
         f"Written by doc/results.py ({literal('make results', kind)}) from {source(run, kind)}, whose "

@@ -141,6 +141,16 @@ class Generator(unittest.TestCase):
         with self.assertRaisesRegex(ResultsError, "holds no value of supply_current at tt"):
             self.generate()
 
+    def test_row_that_the_run_did_not_measure_is_empty(self):
+        edit(self.run_file("values.csv"),
+             lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("supply_current,")))
+        edit(self.run_file("table.md"), lambda text: text.replace(
+            "| at most 200 | 166.02 | uA | tt | 166.02 | 166.02 | met on the schematic |",
+            "| at most 200 |  | uA |  |  |  | not measured |"))
+        readme = self.block(self.generate()[results.README], "results")
+        self.assertIn("| Idle supply current, AVDD and DVDD, schematic at typical (idle) | uA | at most 200 | "
+                      "| not held | not measured |\n", readme)
+
     def test_missing_corner_fails(self):
         edit(self.run_file("values.csv"),
              lambda text: "".join(line for line in text.splitlines(True)
@@ -176,6 +186,12 @@ class Generator(unittest.TestCase):
              lambda text: text.replace(".. end of self-test passes\n", ""))
         with self.assertRaisesRegex(ResultsError, "needs the line"):
             self.generate()
+
+    def test_configuration_not_reached_is_empty(self):
+        with open(os.path.join(self.run_root, "signoff", "csa.toml"), "w") as handle:
+            handle.write('name = "csa"\n\n[[corner]]\nname = "tt"\n')
+        readme = self.block(self.generate()[results.README], "results")
+        self.assertIn("and nothing on signoff/csa.toml, which it did not reach.", readme.replace("\n", " "))
 
     def test_missing_run_fails(self):
         shutil.rmtree(os.path.join(self.run_root, "build"))
