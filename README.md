@@ -61,74 +61,94 @@ deck on the drawn csa (`make antenna`).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of revision 1845cdb (`bash .ci/run` with an
-empty HOME, 28 minutes on 8 cores), which ran `signoff run` on signoff/channel.toml (SIGNOFF PASS,
-all 42 rows met) and on signoff/csa.toml (SIGNOFF PASS). The csa is extracted from its drawn layout
-and every other block is a schematic with estimated wire loads. Rows with mismatch use fixed seeds.
-ENC is a `.noise` estimate, since ngspice transients carry no device noise. V_BG is the chain
-bench's value at the end of its run. The threshold sigma is held at tt alone. An empty cell is a
-corner at which the specification does not hold that row. The crossings of process, supply and
-passives and the slow supply ramps are in doc/crossings.rst.
+The tables below hold every row of the specification's configurations in signoff/, with the figures
+of one `make test` run. `make results RUN=DIR` writes them, with the model's tables, the self-test
+table and the model's defaults in model/channel_model.sv, from the run that `make test` left in the
+checkout DIR. The blocks simulated as schematics carry estimated wire loads, and ENC is a `.noise`
+estimate, since ngspice transients carry no device noise.
+The crossings of process, supply, temperature and passives
+and the slow supply ramps are in doc/crossings.rst.
 
-| Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| 2 fC events counted once, of ten at 100 kHz (chain) | 10 | 10 | 10 | 10 | 10 | met |
-| Pulse width for 2 fC (us) (chain) | 0.4 to 1.5 | 0.61 | 0.70 | 0.74 | 0.54 | met |
-| Settled CSA step for 2 fC (mV) (chain) | within 15 % of tt | 191.2 | 176.0 | 175.1 | 206.7 | met, 8.4 % |
-| CSA loop phase margin (deg) (csa_loop) | 55 | 65.0 | 63.1 | 63.1 | 66.8 | met |
-| Shaper loop phase margin (deg) (shaper_loop) | 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
-| Bandgap loop phase margin (deg) (bandgap_loop) | 55 | 67.6 | 66.0 | 70.2 | 69.9 | met |
-| V_BG (V) (chain) | 1.1 to 1.3 | 1.201 | 1.198 | 1.199 | 1.203 | met |
-| Start-up from a 10 us ramp, 2 fC counted, no stray pulse (startup) | 1 | 1 | 1 | 1 | 1 | met |
-| The same, 0.3 fC 5 us after READY counted (startup) | 1 | 1 | 1 | 1 | 1 | met |
-| CSA_OUT's largest distance from its 1 us moving average until READY, 10 us ramp (mV) (startup) | 50 | 27.2 | 24.8 | 23.1 | 3.0 | met |
-| Start-up from a 100 us ramp, 2 fC and 0.3 fC counted (startup_slow) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| The same, swing (mV) (startup_slow) | 50 | 1.4 | 1.5 | 1.0 | 0.8 | met |
-| Start-up at IREF 0.75 uA, 2 fC and 0.3 fC counted (startup_iref_low) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| The same, swing (mV) (startup_iref_low) | 50 | 33.8 | 33.6 | 20.5 | 20.7 | met |
-| Start-up at IREF 1.25 uA, 2 fC and 0.3 fC counted (startup_iref_high) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| The same, swing (mV) (startup_iref_high) | 50 | 29.3 | 40.9 | 44.6 | 2.9 | met |
-| AVDD steps of +-20 mV and a 5 mV 1 MHz sine count nothing, then 2 fC counts once (supply_step) | 1 | 1 | 1 | 1 | 1 | met |
-| Largest AVDD - DET during supply_step (mV) (supply_step) | under the 30 mV check | 20.0 | 20.0 | 20.6 | 20.3 | printed |
-| Threshold, mean plus 3 sigma over 30 samples (fC) (threshold) | 0.3 | 0.248 | 0.271 | 0.267 | 0.227 | met |
-| Threshold mismatch sigma (fC) (threshold) | 0.05 | 0.0046 | | | | met |
-| Threshold over noise, mean less 3 sigma over 30 samples (threshold) | 5.5 | 9.14 | 11.08 | 9.54 | 7.29 | met |
-| ENC (e rms) (noise) | 300, stretch 200 | 153.6 | | 158.2 | | met, stretch met |
-| rppd thermal noise in `.noise` against 4kTR (noise) | 0.9 to 1.1 | 1.000 | | 1.000 | | met |
-| Idle supply current, AVDD and DVDD (uA) (idle) | 200 | 166.5 | | | | met |
-| Self-test hits on rising edges, 0.5 fC and 2 fC (selftest_run) | 1 each | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| Self-test hits after falling edges and outside every window (selftest_run) | 0 | 0 | 0 | 0 | 0 | met |
-| Self-test charge, small step (fC) (selftest_run) | 0.375 to 0.625 | 0.51 | 0.52 | 0.53 | 0.48 | met |
-| Self-test charge, large step (fC) (selftest_run) | 1.5 to 2.5 | 1.82 | 1.92 | 1.95 | 1.73 | met |
-| 2 fC, then 0.5 fC 3 us later, both counted once (pair) | 2 | 2 | 2 | 2 | 2 | met |
-| Excursion of VREF_SH and of VTH - VREF_SH in the pair (mV) (pair) | | 1.69, 6.88 | 1.51, 6.34 | 1.48, 5.93 | 1.98, 7.13 | printed |
-| Pulse width for 2 fC over 10 mismatch samples (us) (pulse) | 0.4 to 1.5 | 0.605 to 0.636 | | | | met |
-| Model pulse width against the transistors, worst (%) (model) | 10 | 4.88 | 4.40 | 9.80 | 7.00 | met |
-| Model count less the transistors' count, 16 events (model) | 0 | 0 | 0 | 0 | 0 | met |
-| Model count loss, 2 fC Poisson arrivals at 100 kHz (%) (model) | 8, stretch | 6.32 | 7.13 | 7.61 | 5.67 | met |
-| Model's count threshold (fC) (model) | 0.3 | 0.230 | 0.254 | 0.260 | 0.212 | met |
-| CSA loop phase margin, signoff/csa.toml (deg) (csa_loop) | 55 | 65.0 | 63.1 | 63.1 | 66.8 | met |
+<!-- generated by doc/results.py (make results): results -->
 
-| Figure (bench), no analog corner | Limit | Result | Status |
-|---|---|---|---|
-| Sequencer bench failures, directed channels and 1,500 predicted sequences (sequencer_sim) | 0 | 0 | met |
-| Output bits ever X or Z in the reset test, RTL and gates (sequencer_sim) | 0 | 0 | met |
-| Routing violations (sequencer_flow) | 0 | 0 | met |
-| Setup slack, slow and fast corners, 5 % derate (ns) (sequencer_flow) | at least 0 | 9.645, 9.857 | met |
-| Hold slack, slow and fast corners, 5 % derate (ns) (sequencer_flow) | at least 0 | 0.537, 0.096 | met |
-| csa DRC errors and LVS (signoff/csa.toml) | 0, match | 0, match | met |
+Written by doc/results.py (`make results`) from `make test` on revision 4686775, whose `signoff run`
+gave SIGNOFF PASS on signoff/channel.toml (csa extracted, bias, follower, shaper, comparator and
+selftest schematic) and SIGNOFF PASS on signoff/csa.toml (csa extracted). Rows with mismatch use
+fixed seeds, and a 3 sigma row gives the bound it holds. An empty cell is a figure that this run
+does not hold, and "not held" a corner at which the specification does not hold the row.
 
-The four planted faults of signoff/channel.toml (a fast return of INJ, a feedback leg copied at
-the wrong size, a sequencer that ignores the idle window, and XMPFB drawn 2 um long) each failed
-their row in that run (selftest_large_fall, pair_counted, sequencer_bench and model_threshold), and
-the layout fault of signoff/csa.toml failed LVS. The kit's antenna deck found no marker on the drawn
-csa (`make antenna`, part of `make test`).
+| Figure (bench) | Unit | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Ten 2 fC events at 100 kHz, each counted exactly once, typical (chain) | | 10 | 10 | not held | not held | not held | met |
+| Ten 2 fC events at 100 kHz, each counted exactly once (chain) | | 10 | 10 | 10 | 10 | 10 | met |
+| Comparator pulse width for 2 fC (chain) | us | 0.4 to 1.5 | 0.613 to 0.615 | 0.701 to 0.703 | 0.743 to 0.744 | 0.546 | met |
+| CSA step for 2 fC at tt, the reference of the spread (chain) | mV | none, stretch | 213 | not held | not held | not held | measured |
+| CSA step for 2 fC at slow_cold (chain) | mV | none, stretch | not held | 201 | not held | not held | measured |
+| CSA step for 2 fC at slow_hot (chain) | mV | none, stretch | not held | not held | 198 | not held | measured |
+| CSA step for 2 fC at fast_hot (chain) | mV | none, stretch | not held | not held | not held | 222 | measured |
+| CSA loop phase margin with the 1 pF detector and the follower load (csa_loop) | deg | at least 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+| Shaper amplifier loop phase margin with the comparator load (shaper_loop) | deg | at least 55 | 72.8 | 73.4 | 76.4 | 68.3 | met |
+| From a 10 us supply ramp, no pulse until a 2 fC event at 200 us, which is counted once (startup) | | 1 | 1 | 1 | 1 | 1 | met |
+| Input-referred count threshold, mismatch sigma, no trim (threshold) | fC | at most 0.05 | 0.00456 | not held | not held | not held | met |
+| Equivalent noise charge at the shaper output, .noise estimate (noise) | e | at most 300 | 152 | not held | 157 | not held | met |
+| Equivalent noise charge, stretch goal (noise) | e | at most 200, stretch | 152 | not held | 157 | not held | met |
+| Idle supply current, AVDD and DVDD, schematic at typical (idle) | uA | at most 200 | 166 | not held | not held | not held | met |
+| Model pulse width against the transistors, same events (model) | % | at most 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
+| Model count against the transistors, same events (model) | | 0 | 0 | 0 | 0 | 0 | met |
+| Model count loss, Poisson arrivals averaging 100 kHz (model) | % | at most 8, stretch | 6.34 | 7.17 | 7.65 | 5.70 | met |
+| Hits while TEST_SMALL is high (0.5 fC step) (selftest_run) | | 1 | 1 | 1 | 1 | 1 | met |
+| Hits in the 30 us after TEST_SMALL falls (selftest_run) | | 0 | 0 | 0 | 0 | 0 | met |
+| Hits while TEST_LARGE is high (2 fC step) (selftest_run) | | 1 | 1 | 1 | 1 | 1 | met |
+| Hits in the 30 us after TEST_LARGE falls (selftest_run) | | 0 | 0 | 0 | 0 | 0 | met |
+| Hits outside every window of the self-test run (selftest_run) | | 0 | 0 | 0 | 0 | 0 | met |
+| Charge of the small test step, against a 2 fC detector event, within 25 % (selftest_run) | fC | 0.375 to 0.625 | 0.493 | 0.504 | 0.512 | 0.466 | met |
+| Charge of the large test step, against a 2 fC detector event, within 25 % (selftest_run) | fC | 1.5 to 2.5 | 1.76 | 1.86 | 1.89 | 1.68 | met |
+| Count threshold, mean plus 3 sigma, below the smallest event of 0.3 fC (threshold) | fC | at most 0.3 | 0.245 | 0.271 | 0.265 | 0.223 | met |
+| Count threshold over the noise at the comparator input, mean less 3 sigma, at least 5.5 (threshold) | | at least 5.5 | 9.08 | 11.0 | 9.51 | 7.28 | met |
+| Thermal noise of an rppd resistor in .noise against 4kTR (noise) | | 0.9 to 1.1 | 1.00 | not held | 1.00 | not held | met |
+| From a 100 us supply ramp, no pulse until a 2 fC event at 260 us, which is counted once (startup_slow) | | 1 | 1 | 1 | 1 | 1 | met |
+| From a 10 us supply ramp, a 0.3 fC event 5 us after READY rises, counted once (startup) | | 1 | | | | | |
+| From a 100 us supply ramp, a 0.3 fC event 5 us after READY rises, counted once (startup_slow) | | 1 | | | | | |
+| From a 10 us supply ramp, CSA_OUT's largest distance from its 1 us moving average until READY (startup) | mV | at most 50 | | | | | |
+| From a 100 us supply ramp, CSA_OUT's largest distance from its 1 us moving average until READY (startup_slow) | mV | at most 50 | | | | | |
+| IREF 0.75 uA, from a 10 us supply ramp, CSA_OUT's largest distance from its 1 us moving average until READY (startup_iref_low) | mV | at most 50 | | | | | |
+| IREF 1.25 uA, from a 10 us supply ramp, CSA_OUT's largest distance from its 1 us moving average until READY (startup_iref_high) | mV | at most 50 | | | | | |
+| IREF 0.75 uA, from a 10 us supply ramp, no pulse until a 2 fC event at 200 us, which is counted once (startup_iref_low) | | 1 | | | | | |
+| IREF 0.75 uA, from a 10 us supply ramp, a 0.3 fC event 5 us after READY rises, counted once (startup_iref_low) | | 1 | | | | | |
+| IREF 1.25 uA, from a 10 us supply ramp, no pulse until a 2 fC event at 200 us, which is counted once (startup_iref_high) | | 1 | | | | | |
+| IREF 1.25 uA, from a 10 us supply ramp, a 0.3 fC event 5 us after READY rises, counted once (startup_iref_high) | | 1 | | | | | |
+| AVDD steps of +20 and -20 mV and back and a 5 mV 1 MHz sine at rest count nothing, then 2 fC counts once (supply_step) | | 1 | | | | | |
+| A 2 fC event and a 0.5 fC event 3 us later, each counted exactly once (pair) | | 2 | 2 | 2 | 2 | 2 | met |
+| Largest move of VREF_SH during the pair of events (pair) | mV | none, stretch | 1.69 | 1.52 | 1.48 | 1.98 | measured |
+| Largest move of VTH - VREF_SH during the pair of events (pair) | mV | none, stretch | 6.88 | 6.34 | 5.93 | 7.14 | measured |
+| Comparator pulse width for 2 fC, every one of 10 mismatch samples (chain) | us | 0.4 to 1.5 | 0.596 to 0.628 | not held | not held | not held | met |
+| Bandgap loop phase margin (bandgap_loop) | deg | at least 55 | 67.6 | 66.0 | 70.2 | 69.9 | met |
+| Model's count threshold, below the smallest event of 0.3 fC (model) | fC | at most 0.3 | | | | | |
+| V_BG at the end of the run (chain) | V | 1.1 to 1.3, else no figure | 1.20 | 1.20 | 1.20 | 1.20 | printed |
+| Largest AVDD - DET during the AVDD steps (supply_step) | mV | | | | | | |
+| CSA loop phase margin with the 1 pF detector and the follower load, extracted core (csa_loop, signoff/csa.toml) | deg | at least 55 | 65.0 | 62.9 | 62.9 | 66.9 | met |
+
+| Figure (bench) | Unit | Limit | Result | Status |
+| --- | --- | --- | --- | --- |
+| Self-checking sequencer bench around the channel model, Icarus (sequencer_sim) | | at most 0 | 0 | met |
+| Sequencer reset test, unknown outputs after reset, Icarus (sequencer_sim) | | at most 0 | 0 | met |
+| Sequencer through the sg13g2_stdcell flow, routing violations (sequencer_flow) | | at most 0 | 0 | met |
+| Sequencer worst setup slack, slow and fast, 5% derate (sequencer_flow) | ns | at least 0 | 9.64 | met |
+| Sequencer worst hold slack, slow and fast, 5% derate (sequencer_flow) | ns | at least 0 | 0.0957 | met |
+| Spread of the CSA step for 2 fC, largest distance from tt (chain) | % | at most 15 | 7.10 | met |
+| DRC of the drawn csa (signoff/csa.toml) | | | no violation | met |
+| LVS of the drawn csa (signoff/csa.toml) | | | 64 devices and 9 ports match | met |
+
+| Planted fault | Configuration | Caught by | Status |
+| --- | --- | --- | --- |
+| feedback_leg | signoff/channel.toml | spec:pair_counted | caught |
+| idle_unchecked | signoff/channel.toml | spec:sequencer_bench | caught |
+| fast_return | signoff/channel.toml | spec:selftest_large_fall | caught |
+| mirror_drain | signoff/csa.toml | lvs:csa | caught |
+
+<!-- end of results -->
 
 The drawn csa is 153.1 um by 130.6 um (doc/csa_layout.png, `make layout` on the present revision).
-
-The model's width row is met at every corner, with the least to spare at slow_hot (9.80 % against
-the 10 % limit), where its worst pulse is a 0.5 fC event 3 us after a 2 fC event (see Channel
-model, and doc/failures.rst for the five attempts).
 
 ## Channel model
 
@@ -147,9 +167,10 @@ steps by exact exponential updates. A charge counts from its own time inside its
 the old level up to it and the new level after it, and the shaper sees the jump for that part of
 the step. The model sleeps while the channel is at rest; the count-loss run of 20000 events of
 2 fC (0.2 s at 100 kHz) took 62 to 79 s in Icarus at the four corners of the CI run of ef21ffe.
-Its defaults are the tt values below.
+Its defaults are the tt values of the table of parameters below, which `make results` writes into
+model/channel_model.sv from the same run.
 
-The bench `model` (benches/model.py, `make model CORNER=tt`) takes every parameter from short block
+The bench `model` (benches/model/model.py, `make model CORNER=tt`) takes every parameter from short block
 decks at its corner, with the csa extracted wherever a deck holds it, and each deck refuses a V_BG
 outside 1.1 to 1.3 V. The decks of the whole channel also refuse a run whose POR started high,
 which is what a failed operating point leaves when ngspice falls back to a transient one.
@@ -193,25 +214,29 @@ model's threshold, events of 0.8 and 1.25 times the model's threshold 1.5 us aft
 its undershoot, 0.5 fC 3 us after one and 1 fC 2 us after one. The model alone then takes 20000
 Poisson arrivals of 2 fC at a 100 kHz mean, with a fixed seed.
 
-| Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| Model pulse width against the transistors, worst (%) | 10 | 4.64 | 4.33 | 9.53 | 7.41 | met |
-| Model count less the transistors' count, 16 events | 0 | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | 0 (14 and 14) | met |
-| Model count loss, 2 fC, Poisson at 100 kHz (%) | 8, stretch | 6.34 | 7.175 | 7.65 | 5.695 | met |
-| Model's count threshold (fC) | 0.3 | 0.226 | 0.250 | 0.254 | 0.208 | met |
-| Charge counted from by the channel (fC) | | 0.229 | 0.252 | 0.256 | 0.209 | printed |
-| Noise at the comparator input (mV rms), `.noise` | | 5.69 | 4.52 | 5.25 | 7.55 | printed |
-| Noise counts (1/s), Rice's formula on the static threshold | | 2.4e-6 | 9.7e-14 | 9.5e-10 | 0.29 | printed |
+The model's rows are in Results, and the bench's own figures are below. `signoff sim
+signoff/channel.toml model --corner C` runs the same command at one corner in about 4 minutes.
 
-The table comes from the model bench in the CI run of revision ef21ffe (`signoff sim
-signoff/channel.toml model --corner C` runs the same command at one corner in about 4 minutes).
-The row model_threshold came later and holds a figure that the bench printed then; single runs of
-revision dc5d5b1 at the four corners gave the same model figures.
-The worst width is that of a small pulse near its threshold or on the tail of a 2 fC event, and
-the 2 fC pulses agree within 1.5 % at every corner. At slow_hot the tail of 2 fC lasts longest
+<!-- generated by doc/results.py (make results): model -->
+
+The model bench's own figures from `make test` on revision 4686775 (csa extracted, bias, follower,
+shaper, comparator and selftest schematic).
+
+| Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| Counts of the 16 events, transistors and model | | 14, 14 | 14, 14 | 14, 14 | 14, 14 |
+| Charge counted from, channel and model | fC | 0.229, 0.226 | 0.252, 0.250 | 0.256, 0.254 | 0.209, 0.208 |
+| Noise at the comparator input, .noise | mV rms | 5.69 | 4.52 | 5.25 | 7.55 |
+| Noise counts, Rice's formula on the static threshold | 1/s | 2.36e-06 | 9.70e-14 | 9.46e-10 | 0.286 |
+
+<!-- end of model -->
+
+In that run the worst width is that of a small pulse near its threshold or on the tail of a 2 fC
+event, and the 2 fC pulses agree within 1.5 % at every corner (doc/failures.rst has the five
+attempts that brought the worst down). At slow_hot the tail of 2 fC lasts longest
 (0.82 nA against 11.6 fF), so the 0.5 fC event 3 us later starts deep in the undershoot, and the
-transistors count it for 295 ns against the model's 267 ns, 9.53 % short. At fast_hot the worst
-is the isolated event of 1.2 times the model's threshold, 174 ns in the model against 162 ns; a
+transistors count it for 295 ns against the model's 267 ns. At fast_hot the worst is the isolated
+event of 1.2 times the model's threshold, 174 ns in the model against 162 ns; a
 pulse that only just reaches the threshold changes its width fastest with its charge. Short
 noise excursions need more than the static threshold, so the noise count rate is an upper
 estimate.
@@ -247,19 +272,26 @@ event 1.5 us after 2 fC adds about 60 mV on the transistors, close to Q/Cf = 59.
 earlier model added 66 mV, and that larger step had hidden part of the comparator's late rise in the
 undershoot.
 
-| Parameter (CI runs of 0a26f07 and ef21ffe, the same values) | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| Cf (fF) | 10.66 | 11.58 | 11.58 | 9.81 |
-| I_fb (nA) | 1.009 | 1.009 | 0.816 | 0.817 |
-| UT of the tail (mV) | 21.3 | 19.7 | 25.9 | 24.6 |
-| Return lost during the rise (ns) | -72.1 | -69.2 | -73.3 | -79.7 |
-| Follower gain | 0.998 | 0.998 | 0.998 | 0.998 |
-| Shaper gain, time constant (ns), extra pole (ns) | 7.77, 157.5, 36 | 7.67, 192.5, 33 | 7.66, 195, 40 | 8.14, 122.5, 45 |
-| Threshold, hysteresis (mV) | 43.3, 15.9 | 43.4, 16.5 | 45.1, 16.3 | 44.1, 12.4 |
-| Comparator pole (ns), rise delay (ns) | 86.1, 17.3 | 87.9, 15.1 | 98.8, 20.3 | 88.6, 22.4 |
-| Floor under rest, depth and knee (mV) | 10.4, 52.1 | 7.25, 49.1 | 9.75, 58.7 | 10.2, 56.9 |
-| Fall delay d0 (ns) and k (ns times sqrt(mV/ns)) | 57.8, 2.78 | 55.8, 6.86 | 62.6, 2.74 | 68.8, -6.56 |
-| Test charges (fC) | 0.517, 2.05 | 0.566, 2.23 | 0.565, 2.23 | 0.460, 1.85 |
+<!-- generated by doc/results.py (make results): model parameters -->
+
+The model's parameters from the model bench of `make test` on revision 4686775 (csa extracted, bias,
+follower, shaper, comparator and selftest schematic).
+
+| Parameter | Unit | tt | slow_cold | slow_hot | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| Cf | fF | 10.66 | 11.58 | 11.58 | 9.806 |
+| I_fb | nA | 1.009 | 1.009 | 0.8164 | 0.8173 |
+| UT of the tail | mV | 21.31 | 19.67 | 25.91 | 24.63 |
+| Return lost during the rise | ns | -72.10 | -69.17 | -73.32 | -79.68 |
+| Follower gain | | 0.9983 | 0.9980 | 0.9979 | 0.9983 |
+| Shaper gain, time constant (ns), extra pole (ns) | | 7.766, 157.5, 36 | 7.665, 192.5, 33 | 7.661, 195, 40 | 8.141, 122.5, 45 |
+| Threshold, hysteresis | mV | 43.30, 15.85 | 43.39, 16.54 | 45.06, 16.25 | 44.13, 12.36 |
+| Comparator pole, rise delay | ns | 86.07, 17.28 | 87.89, 15.05 | 98.82, 20.33 | 88.62, 22.43 |
+| Floor under rest, depth and knee | mV | 10.41, 52.07 | 7.248, 49.07 | 9.747, 58.74 | 10.19, 56.85 |
+| Fall delay d0 (ns) and k (ns times sqrt(mV/ns)) | | 57.75, 2.781 | 55.81, 6.862 | 62.62, 2.736 | 68.79, -6.561 |
+| Test charges, small and large | fC | 0.5167, 2.048 | 0.5657, 2.234 | 0.5653, 2.234 | 0.4598, 1.853 |
+
+<!-- end of model parameters -->
 
 The return lost during the rise comes out negative at every corner: taken back to the event time
 along MP2's law, CSA_OUT from 100 to 300 ns after a small event is some 15 % larger per femtocoulomb
@@ -347,24 +379,24 @@ without a hold check, since both enter synchronisers. The bench sequencer_flow p
 violations and the worst setup and hold slack over both corners, from the flow's own route
 metrics and from a per-corner report that the flow's final session writes.
 
-The figures below come from the sequencer_sim and sequencer_flow benches of the CI runs of
-revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slack is that of the
-10 ns bound on the asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner.
+The rows of both benches are in Results. The worst setup slack is that of the 10 ns bound on the
+asynchronous inputs; the clocked paths keep 77.7 ns at the slow corner in the flow of revisions
+0a26f07 and ef21ffe. The sequencer bench leaves its passes at each background rate in
+pass_probability.csv:
 
-| Figure | Limit | Result |
-|---|---|---|
-| Bench failures, directed channels and 1,500 predicted sequences | 0 | 0 |
-| Output bits ever X or Z in the reset test, RTL and gates | 0 | 0 and 0 |
-| Routing violations (DRC and antenna) | 0 | 0 |
-| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 9.645 and 9.857 |
-| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.537 and 0.096 |
+<!-- generated by doc/results.py (make results): self-test passes -->
 
-| Background rate (kevents/s) | 1 | 3 | 10 | 30 | 100 |
-|---|---|---|---|---|---|
-| Events drawn, per second (thousands) | 0.55 | 2.62 | 9.05 | 29.3 | 99.0 |
-| Passes of 300 sequences | 285 | 237 | 127 | 14 | 0 |
-| Measured pass probability | 0.950 | 0.790 | 0.423 | 0.047 | 0 |
-| exp(-r x 100 us) at the drawn rate | 0.946 | 0.770 | 0.405 | 0.054 | 5.0e-5 |
+Self-test passes from the sequencer bench of `make test` on revision 4686775, the channel model in
+Icarus at the defaults of that revision.
+
+| Background rate drawn (kevents/s) | 0.555 | 2.62 | 9.05 | 29.3 | 99.0 |
+| --- | --- | --- | --- | --- | --- |
+| Passes | 285 | 237 | 127 | 14 | 0 |
+| Sequences | 300 | 300 | 300 | 300 | 300 |
+| Measured pass probability | 0.950 | 0.790 | 0.423 | 0.0467 | 0 |
+| exp(-r x window) at the drawn rate | 0.946 | 0.770 | 0.405 | 0.0537 | 5.02e-05 |
+
+<!-- end of self-test passes -->
 
 ## Ports
 
@@ -386,7 +418,8 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
 | layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
-| benches/ | ngspice decks, one a bench, the harness that the channel decks include (channel_bench.spice: DVDD, IREF, the detector, the test-line drivers and the HIT load), the V_BG guard and the startup control steps they include, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
+| benches/ | ngspice decks, one a bench, the harness that the channel decks include, the V_BG guard, the detector's bench model and the pulse measurement script; benches/README.md says what each deck drives and prints and where its run lands |
+| benches/model/ | the model bench: model.py, its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv |
 | rtl/ | the self-test sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking Icarus bench and its reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk and SDC |
@@ -394,8 +427,8 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 | signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
 | datasheet/ | the configuration of the datasheet's plot benches, run by `make datasheet`, not by CI, and plots.py, which draws the plots |
-| tests/ | tests of the pulse and model measurement scripts, their input cases, and the planted faults (faults/) |
-| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossing runs and the layout picture |
+| tests/ | tests of the pulse and model measurement scripts and of the results generator, their input cases, and the planted faults (faults/) |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossing runs, the layout picture, and results.py, which writes the results tables and the model's defaults from a run |
 
 ## Running it
 
@@ -417,6 +450,7 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `make crossings` | each block's shortest bench at the crossings and the slow supply ramps (doc/crossings.rst) |
 | `make datasheet` | the plot benches at the sign-off corners, then the datasheet's plots in doc/ (matplotlib in build/venv) |
 | `make test` | the CI check: the measurement tests, the open items, the layout and its antenna check, then `signoff run` on each configuration |
+| `make results RUN=DIR` | the results tables of README.md and doc/datasheet.rst and the model's defaults, from the run that `make test` left in the checkout DIR (this one by default) |
 
 `.ci/run` checks for the tools (signoff, ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD),
 the kit and OpenROAD-flow-scripts, and calls `make test`.
@@ -434,7 +468,7 @@ weaknesses that no row holds:
   120 samples, is half of the CI's 172 CPU-minutes (87), and the model bench with its planted
   fault runs the longest single jobs.
 
-- The model's width row is met with little to spare at slow_hot (9.80 % against 10 %).
+- The model's width row is met with little to spare at slow_hot (Results).
 - The planted fault feedback_leg, a return current some 20 times too large, is caught by the pair
   row. Its 2 fC step is back within 120 mV of rest before CSA_OUT has rung out, so the model bench
   finds no constant-current return to fit there; the smaller slip feedback_length moves the model's
