@@ -23,21 +23,25 @@ sim: layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# drawn csa: build/layout/csa.gds from the klayout.db script, and its picture in doc/
+# drawn blocks: build/layout/CELL.gds from each klayout.db script, and their pictures in doc/
+DRAWN = csa comparator
 layout:
-	klayout -zz -r layout/csa.py
+	for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
 
 layout-png: layout
-	klayout -zz -r layout/csa_png.py
+	for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r layout/picture.py || exit 1; done
 
-# the kit's antenna deck on the drawn csa, which signoff leaves out; fails on any marker
-ANTENNA = build/antenna/csa.lyrdb
+# the kit's antenna deck on each drawn block, which signoff leaves out; fails on any marker
 antenna: layout
 	@mkdir -p build/antenna
-	klayout -b -r $(KLAYOUT_PATH)/tech/drc/rule_decks/antenna.drc -rd input=$(CURDIR)/build/layout/csa.gds \
-		-rd topcell=csa -rd report=$(CURDIR)/$(ANTENNA) -rd log=$(CURDIR)/build/antenna/csa.log -rd threads=1 > /dev/null
-	@$(PYTHON) -c "import klayout.rdb as r; d = r.ReportDatabase(''); d.load('$(ANTENNA)'); \
-		n = d.num_items(); print(f'antenna: {n} markers in $(ANTENNA)'); exit(n > 0)"
+	@failed=0; for cell in $(DRAWN); do \
+		klayout -b -r $(KLAYOUT_PATH)/tech/drc/rule_decks/antenna.drc -rd input=$(CURDIR)/build/layout/$$cell.gds \
+			-rd topcell=$$cell -rd report=$(CURDIR)/build/antenna/$$cell.lyrdb -rd log=$(CURDIR)/build/antenna/$$cell.log \
+			-rd threads=1 > /dev/null || failed=1; \
+		$(PYTHON) -c "import sys, klayout.rdb as r; d = r.ReportDatabase(''); d.load(sys.argv[1]); \
+			n = d.num_items(); print(f'antenna: {n} markers in {sys.argv[1]}'); exit(n > 0)" \
+			build/antenna/$$cell.lyrdb || failed=1; \
+	done; exit $$failed
 
 # every configuration in signoff/, each included limits file aside
 signoff: layout

@@ -1,10 +1,10 @@
-# Picture of build/layout/csa.gds for doc/csa_layout.png
+# Picture of build/layout/CELL.gds for doc/CELL_layout.png, CELL given by -rd cell=NAME
 
 import os
 import pya
 
-SOURCE = "build/layout/csa.gds"
-TARGET = "doc/csa_layout.png"
+SOURCE = f"build/layout/{cell}.gds"
+TARGET = f"doc/{cell}_layout.png"
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (31, 0), (128, 0), (36, 0), (126, 0)}
 OUTLINED = {(31, 0), (36, 0), (126, 0)}
 
@@ -23,4 +23,8 @@ while not layers.at_end():
 view.set_config("background-color", "#ffffff")
 view.max_hier()
 view.zoom_fit()
-view.save_image(TARGET, 800, 800)
+
+# the longer side 800 pixels, the other in proportion
+extent = view.active_cellview().cell.dbbox()
+scale = 800 / max(extent.width(), extent.height())
+view.save_image(TARGET, round(extent.width() * scale), round(extent.height() * scale))
