@@ -102,6 +102,8 @@ class Channel:
 
     def draw(self):
         for net, taps in self.taps.items():
+            if not net:
+                continue
             assert taps, f"net {net} has no trunk"
             x = self.trunk_x(net)
             box("m3", x - 0.14, min(taps) - 0.5, x + 0.14, max(taps) + 0.5)
@@ -256,21 +258,24 @@ def paired_segment(kind, name, common, dummy, sequence, nets):
 
 def build():
     nmos, pmos = "nmosHV", "pmosHV"
-    channel = Channel(0, ["VSS", "AVDD", "DVDD", "SH_OUT", "VTH", "IB_CMP", "POR", "READY", "HIT",
-                          "TAIL", "N1", "A", "CL", "H1", "X1", "S6", "S7", "NR", "EN", "ENB", "ENR",
-                          "PORB", "X2", "Y", "D1"])
+    # A, the first stage's output, has the trunk nearest the rows and a free track beside it: its
+    # wiring capacitance slows the first stage and raises the count threshold. AVDD and a free
+    # track keep X1's swing off IB_CMP, the tail's gate.
+    channel = Channel(0, ["HIT", "Y", "X2", "DVDD", "D1", "READY", "POR", "PORB", "ENR", "ENB", "EN", "NR",
+                          "S7", "S6", "CL", "H1", "X1", "AVDD", "IB_CMP", "", "SH_OUT", "VTH", "TAIL", "N1",
+                          "VSS", "", "A"])
     x = channel.width + 1.0
 
     # rows, bottom up, with the nets that their diffusion alone joins
     nmos_rows = [
+        ([mos(nmos, "XMNR XMNS", ["NR", "NR"], ["NR", "VSS", "EN"]),
+          mos(nmos, "XMENN1 XMPORN", ["EN", "POR"], ["ENB", "VSS", "PORB"]),
+          mos(nmos, "XMENN2 XMN8", ["ENB", "X1"], ["ENR", "VSS", "X2"])], []),
         ([mos(nmos, "XMCL1 XMCL2", ["A"] * 4 + ["CL"] * 4, ["CL", "A", "CL", "A", "CL", "VSS", "CL", "VSS", "CL"]),
           mos(nmos, "XM6", ["A"], ["X1", "S6"]),
           mos(nmos, "XMEN", ["EN"], ["S6", "S7"]),
           mos(nmos, "XMBP XMPR XMREADY", ["NR", "PORB", "READY"], ["S7", "S8", "S9", "VSS"])], ["S8", "S9"]),
-        ([mos(nmos, "XMNR XMNS", ["NR", "NR"], ["NR", "VSS", "EN"]),
-          mos(nmos, "XMENN1 XMPORN", ["EN", "POR"], ["ENB", "VSS", "PORB"]),
-          mos(nmos, "XMENN2 XMN8", ["ENB", "X1"], ["ENR", "VSS", "X2"])], []),
-        ([mos(nmos, "XM3 XM4", ["N1", "N1"], ["N1", "VSS", "A"])], []),
+        ([mos(nmos, "XM3 XM4", ["N1", "N1"], ["A", "VSS", "N1"])], []),
     ]
     hysteresis_row = [
         mos(pmos, "XMH1", ["IB_CMP"], ["AVDD", "H1"]),
@@ -306,7 +311,7 @@ def build():
     everything = [row for row, _ in nmos_rows + pair_rows + upper_rows] + [hysteresis_row, shifter_row, well_row]
     right = max(Row(channel, x, 0, segments).right for segments in everything)
 
-    # NMOS: clamp and gain stage, supply detector and inverters, then the loads under the pair
+    # NMOS: supply detector and inverters, clamp and gain stage, then the loads under the pair
     y = tap(channel, "ptap1", "VSS", x, right, 0.0) + 0.6
     lower = stack(channel, x, y, nmos_rows)
     thick_oxide(lower, x - 0.5, right + 0.5)
@@ -344,7 +349,7 @@ def build():
     channel.port("VTH", pair[0].bar_y("VTH"))
     channel.port("IB_CMP", upper[0].bar_y("IB_CMP"))
     channel.port("POR", hysteresis.bar_y("POR"))
-    channel.port("READY", lower[0].bar_y("READY"))
+    channel.port("READY", lower[1].bar_y("READY"))
     channel.port("DVDD", wells.track_y("DVDD"))
     channel.port("HIT", wells.track_y("HIT"))
 
