@@ -79,17 +79,4 @@ XMN9 Y X2 VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMP10 HIT Y DVDD DVDD sg13_lv_pmos w=2u l=0.13u
 XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* wire load estimates
-Cw1 TAIL VSS 5f
-Cw2 N1 VSS 5f
-Cw3 A VSS 5f
-Cw4 X1 VSS 5f
-Cw5 X2 VSS 5f
-Cw6 Y VSS 5f
-Cw7 EN VSS 5f
-Cw8 HIT VSS 10f
-Cw9 ENB VSS 3f
-Cw10 ENR VSS 3f
-Cw11 PORB VSS 3f
-Cw12 CL VSS 2f
 .ends comparator
