@@ -539,12 +539,24 @@ by 130.6 um. MP3A, MP2 and MP3B are common-centroid in one orientation, the 25:1
 common-centroid array with MN2 on its centroid, the input pair is cross-coupled in two rows with
 dummies, the folding sinks end on dummies, and a substrate ring surrounds MP2 and the reset switches
 on IN. ``signoff run signoff/csa.toml`` finds no DRC error and an LVS match (revision 2ee7b92),
-and the kit's antenna deck (``make antenna``) finds no marker (revision 9f84c0d and later). The
-other blocks exist as schematics only.
+and the kit's antenna deck (``make antenna``) finds no marker (revision 9f84c0d and later).
 
 .. figure:: csa_layout.png
 
    The drawn csa, rendered by ``make layout-png`` from the GDS that ``make layout`` writes.
+
+The comparator is drawn by layout/comparator.py and measures 58.8 um by 147.4 um. Its input pair
+is cross-coupled in two rows with dummies at the row ends, the long loads lie side by side on a
+shared source, the hysteresis devices sit over the loads, and the level shifter's PMOS have a well
+of their own on DVDD. The first stage's output A has the shortest wiring that the drawing allows,
+since its capacitance raises the count threshold. ``signoff run signoff/comparator.toml`` finds no
+DRC error, an LVS match and a trip point within 2.3 mV of VTH at every corner (revision ff32f73),
+and the kit's antenna deck finds no marker. The bias block, follower, shaper and self-test exist as
+schematics only.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, rendered by ``make layout-png``.
 
 Self-test
 ---------

@@ -557,3 +557,36 @@ its 50 mV row. Without the capacitor RST sits within 1 % of ARM, and its slow fa
 14 nA sink on IREF into its own 70 fF: 44.7 mV there and 41.0 mV at slow_cold (single runs of
 ``signoff sim`` with ``--samples 0``).
 
+
+Layout: first DRC run of the comparator
+---------------------------------------
+The first drawing of the comparator matched its schematic in LVS but failed LU.a once. The
+hysteresis row sat between the AVDD well's bottom tie and the input pair, so the upper edge of the
+pair's lower row lay more than 20 um from a well tie. An ntap row now separates the hysteresis row
+from the pair. LVS also needs the schematic without its estimated wire loads, which went out when
+the channel took the drawn comparator.
+
+Comparator: wiring on A raised the count threshold
+--------------------------------------------------
+With the first drawing of the comparator the channel's threshold at tt rose from 0.2297 and
+0.2328 fC to 0.2469 and 0.2516 fC (two mismatch samples, ``signoff sim signoff/channel.toml
+threshold --corner tt --samples 2``, the schematic with its 5 fF estimates against the extracted
+layout). Taking the extracted capacitances of A alone out of the netlist gave back 0.2297 fC for
+the first sample, while those of X1 and TAIL gave 0.2484 and 0.2500 fC (ngspice on the threshold
+deck's own netlist). Cause: A, the first stage's output, carried 54.6 fF of wiring, since its
+trunk ran in the middle of the channel beside N1's (10.6 fF between them) and the clamp row lay at
+the bottom of the NMOS rows. A's trunk is now the one nearest the rows, with a free track beside
+it, and the clamp row lies next to the loads, which leaves 33.2 fF and a threshold of 0.2375 and
+0.2391 fC in the same run. A first reorder put X1's trunk beside IB_CMP, the tail's gate, with
+11.6 fF between them, so AVDD now runs between the two (3.1 fF remain, from the rows). The
+threshold at the other corners was not run on the drawn comparator.
+
+Comparator trip bench: delay and kick
+-------------------------------------
+The first trip bench ramped SH_OUT at 1 mV/us and read SH_OUT - VTH at HIT's rising edge: 1.72 mV
+at tt extracted and 0.81 mV on the schematic. At 0.1 mV/us the ramp's level when HIT rose lay only
+0.28 and 0.22 mV over VTH. Near the trip the first stage gains slowly, so HIT rose about 1 us late
+at 1 mV/us (0.28 us later still on the extracted comparator), and as HIT rises the pair kicks
+SH_OUT by about 1 mV through its 10 kOhm and VTH by 0.6 mV, which a reading at the edge catches.
+The bench now ramps at 0.1 mV/us and takes the ramp's level over VREF_SH at the edge, less
+VTH - VREF_SH at rest.

@@ -40,9 +40,11 @@ again, for supply ramps or steps that DET cannot follow.
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
 and MP3B common-centroid in one orientation, the 25:1 mirror as a common-centroid array with MN2 on
 its centroid, the input pair cross-coupled in two rows with dummies, the folding sinks in two rows
-ending on dummies, and a substrate ring round MP2 and the reset switches on IN. The channel's benches
-simulate it extracted. signoff does not check antennas, so `make test` also runs the kit's antenna
-deck on the drawn csa (`make antenna`).
+ending on dummies, and a substrate ring round MP2 and the reset switches on IN. The comparator is
+drawn the same way, with its input pair cross-coupled in two rows with dummies, the long loads side
+by side on a shared source, the hysteresis devices over the loads, and the level shifter's PMOS in
+a well of their own on DVDD. The channel's benches simulate both extracted. signoff does not check
+antennas, so `make test` also runs the kit's antenna deck on both drawn blocks (`make antenna`).
 
 ```
             TEST_SMALL TEST_LARGE (DVDD logic)
@@ -140,6 +142,21 @@ and the layout fault of signoff/csa.toml failed LVS. signoff/channel.toml now ha
 feedback_length (XMPFB drawn 2 um long), aimed at the row model_threshold (see Channel model).
 
 The drawn csa is 153.1 um by 130.6 um (doc/csa_layout.png, `make layout` on the present revision).
+
+The drawn comparator is 58.8 um by 147.4 um (8,669 um2, doc/comparator_layout.png).
+`signoff run signoff/comparator.toml` on revision ff32f73 ended SIGNOFF PASS, with no DRC error, an
+LVS match, the planted layout fault pair_drain refused by LVS, and the trip point row below on the
+extracted comparator. The kit's antenna deck finds no marker on it (`make antenna`).
+
+| Figure (bench) | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| Rising trip point of SH_OUT over VTH (mV) (comparator_trip) | -5 to 5 | 0.248 | 0.170 | 0.943 | 2.267 | met |
+
+With the drawn comparator in the channel, `signoff sim signoff/channel.toml chain --corner tt
+--samples 0` counted all ten 2 fC events with pulses of 0.620 to 0.622 us, and `signoff sim
+signoff/channel.toml threshold --corner tt --samples 2` gave thresholds of 0.2375 and 0.2391 fC,
+against 0.2297 and 0.2328 fC with the schematic comparator and its estimated wire loads. The other
+corners and the whole channel run were not run on the drawn comparator.
 
 The model's width row is met at every corner. Its worst pulse is a 0.5 fC event 3 us after a 2 fC
 event at slow_hot, which the transistors count for 295 ns and the model for 267 ns, 9.53 % short
@@ -400,13 +417,13 @@ revisions 0a26f07 and ef21ffe, which gave the same figures. The worst setup slac
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
-| layout/ | csa.py, the klayout.db script that draws the csa, and csa_png.py, which renders doc/csa_layout.png |
+| layout/ | csa.py and comparator.py, the klayout.db scripts that draw the two blocks, and picture.py, which renders doc/csa_layout.png and doc/comparator_layout.png |
 | benches/ | ngspice decks, one a bench, the harness that the channel decks include (channel_bench.spice: DVDD, IREF, the detector, the test-line drivers and the HIT load), the V_BG guard and the startup control steps they include, the detector's bench model, the pulse measurement script, and the model bench (model.py with its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv) |
 | rtl/ | the self-test sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking Icarus bench and its reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk and SDC |
 | model/ | channel_model.sv, the real-number model of the channel |
-| signoff/ | channel.toml and csa.toml with their locked limits, and the list of open items |
+| signoff/ | channel.toml and csa.toml with their locked limits, comparator.toml, and the list of open items |
 | crossings/ | a configuration of the crossings outside the sign-off corners, run by `make crossings`, not by CI |
 | datasheet/ | the configuration of the datasheet's plot benches, run by `make datasheet`, not by CI, and plots.py, which draws the plots |
 | tests/ | tests of the pulse and model measurement scripts, their input cases, and the planted faults (faults/) |
@@ -422,8 +439,8 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the csa into build/layout/csa.gds (`make layout-png` also renders doc/csa_layout.png) |
-| `make antenna` | the kit's antenna deck on the drawn csa; fails on any marker |
+| `make layout` | draws the csa and the comparator into build/layout/ (`make layout-png` also renders their pictures in doc/) |
+| `make antenna` | the kit's antenna deck on the drawn csa and comparator; fails on any marker |
 | `make chain` | ten 2 fC events through the whole channel at tt: counts, pulse widths, CSA step |
 | `make model CORNER=tt` | the model bench at one corner: block runs, then the model against the channel on the same events |
 | `make sim BENCH=noise CORNER=slow_hot` | one bench at one corner |
