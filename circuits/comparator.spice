@@ -85,17 +85,4 @@ XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCY Y DVDD cap_cmim w=5.8u l=5.8u                              ; 50 fF, four times Y's other load
 XMKY Y HIT DVDD DVDD sg13_lv_pmos w=0.15u l=4u                 ; a few uA against XMN9
 
-* wire load estimates
-Cw1 TAIL VSS 5f
-Cw2 N1 VSS 5f
-Cw3 A VSS 5f
-Cw4 X1 VSS 5f
-Cw5 X2 VSS 5f
-Cw6 Y VSS 5f
-Cw7 EN VSS 5f
-Cw8 HIT VSS 10f
-Cw9 ENB VSS 3f
-Cw10 ENR VSS 3f
-Cw11 PORB VSS 3f
-Cw12 CL VSS 2f
 .ends comparator
