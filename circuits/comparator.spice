@@ -83,6 +83,6 @@ XMN10 HIT Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 * so HIT rose for some 0.1 us. XCY carries Y up with DVDD, and a weak lv keeper then holds it while
 * HIT is low; XMN9 overrides both.
 XCY Y DVDD cap_cmim w=5.8u l=5.8u                              ; 50 fF, four times Y's other load
-XMKY Y HIT DVDD DVDD sg13_lv_pmos w=0.15u l=4u                 ; a few uA against XMN9
+XMKY Y HIT DVDD DVDD sg13_lv_pmos w=0.3u l=8u                  ; a few uA against XMN9
 
 .ends comparator

@@ -41,7 +41,11 @@ SIZE = {
     "XMN9": (0.5, 1, 1),
     "XMP10": (2, 0.13, 1),
     "XMN10": (1, 0.13, 1),
+    "XMKY": (0.3, 8, 1),
 }
+
+# MIM capacitor (um): side, top plate, bottom plate
+CAPACITOR = {"XCY": (5.8, "Y", "DVDD")}
 OUTPUT = "build/layout/comparator.gds"
 
 layout = db.Layout()
@@ -51,7 +55,8 @@ top = layout.create_cell("comparator")
 
 LAYER = {
     "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "m3pin": (30, 2),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0), "m3pin": (30, 2),
 }
 index = {name: layout.layer(*number) for name, number in LAYER.items()}
 
@@ -75,6 +80,34 @@ def via12(x, y):
     box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("m2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+
+
+def via(x, y, lower, upper):
+    metals = ["m1", "m2", "m3", "m4", "m5"]
+    first, last = metals.index(lower), metals.index(upper)
+    for level in range(first, last):
+        box(f"via{level + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(first, last + 1):
+        width, height = (0.3, 0.3) if level == 0 else (0.5, 0.29)
+        box(metals[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def capacitor(channel, name, x, y):
+    """A MIM unit over the rows: its bottom plate reaches the channel by Metal4 from inside, its top
+    plate by a TopMetal1 tab onto a Metal5 island above it, then Metal4."""
+    side, top_net, bottom_net = CAPACITOR[name]
+    place("cmim", {"w": um(side), "l": um(side)}, x, y)
+    for net, px, py in ((bottom_net, x + 1.0, y + 3.0), (top_net, x + 1.5, y + side + 1.6)):
+        if net == top_net:
+            box("tm1", px - 1.0, y + side - 1.5, px + 1.0, py + 0.75)
+            box("topvia1", px - 0.21, py - 0.21, px + 0.21, py + 0.21)
+            box("m5", px - 0.4, py - 0.4, px + 0.4, py + 0.4)
+        via(px, py, "m4", "m5")
+        trunk = channel.trunk_x(net)
+        channel.taps[net].append(py)
+        via(trunk, py, "m3", "m4")
+        box("m4", trunk - 0.25, py - 0.145, px, py + 0.145)
+    return y + side + 2.5
 
 
 # Channel of vertical Metal3 trunks, one for each net, fed by Metal2 from the rows on its right
@@ -307,7 +340,8 @@ def build():
         well_tap("ntap1", "D1"), mos(pmos, "XMD1", ["D1"], ["AVDD", "D1"]), 4.0,
         well_tap("ntap1", "EN"), mos(pmos, "XMD2", ["EN"], ["D1", "EN"]), 4.0,
         well_tap("ntap1", "DVDD"), mos(pmos, "XMP9", ["X2"], ["Y", "DVDD"]),
-        mos("pmos", "XMP10", ["Y"], ["HIT", "DVDD"])]
+        mos("pmos", "XMP10", ["Y"], ["HIT", "DVDD"]),
+        mos("pmos", "XMKY", ["HIT"], ["Y", "DVDD"])]
     everything = [row for row, _ in nmos_rows + pair_rows + upper_rows] + [hysteresis_row, shifter_row, well_row]
     right = max(Row(channel, x, 0, segments).right for segments in everything)
 
@@ -336,11 +370,14 @@ def build():
     y = tap(channel, "ptap1", "VSS", x, right, shifter.top + 0.9)
 
     wells = Row(channel, x, y + 1.5, well_row).draw()
-    for first, last in ((0, 1), (2, 3), (4, 6)):
+    for first, last in ((0, 1), (2, 3), (4, 7)):
         height = max(part[1] for part in wells.parts[first:last + 1])
         box("nwell", wells.extent[first][1] - 0.8, wells.y - 0.8, wells.extent[last][2] + 0.8, wells.y + height + 0.8)
     thick_oxide([wells], x - 0.5, wells.span(pmos)[1] + 0.3)
-    tap(channel, "ptap1", "VSS", x, right, wells.top + 0.9)
+    y = tap(channel, "ptap1", "VSS", x, right, wells.top + 0.9)
+
+    # Y's coupling to DVDD, over the level shifter
+    capacitor(channel, "XCY", x + 2.0, y + 2.0)
 
     # ports
     channel.port("VSS", 0.5)
