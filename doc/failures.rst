@@ -637,3 +637,14 @@ at 1 mV/us (0.28 us later still on the extracted comparator), and as HIT rises t
 SH_OUT by about 1 mV through its 10 kOhm and VTH by 0.6 mV, which a reading at the edge catches.
 The bench now ramps at 0.1 mV/us and takes the ramp's level over VREF_SH at the edge, less
 VTH - VREF_SH at rest.
+
+Comparator: supply detector diodes with their well on the drain (open)
+----------------------------------------------------------------------
+XMD1 and XMD2, the two PMOS diodes of the supply detector, have their well on their drain (D1 and
+EN) while their source sits one diode drop higher, so each source junction is forward biased and
+carries the detector's 0.25 uA as a diode would. The simulation models that junction, but not the
+vertical PNP it forms into the substrate, which can carry a multiple of it. Moving each well to its
+source would remove the junction, but then two PMOS thresholds of about 1 V each at slow_cold and
+an NMOS threshold exceed 3.0 V, and EN would not rise at all. It is not fixed: the detector needs
+a trip point built from quantities that stay under 3.0 V at slow_cold, for example one PMOS diode
+and a resistor divider, and it was found while the comparator was drawn, after the last CI run.
