@@ -1,7 +1,12 @@
 # Layout of comparator: first stage, gain stage, supply detector and the DVDD level shifter
 
 import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
 
 # MOS sizes (um): finger width, length, fingers, as in circuits/comparator.spice
 SIZE = {
@@ -48,48 +53,15 @@ SIZE = {
 CAPACITOR = {"XCY": (5.8, "Y", "DVDD")}
 OUTPUT = "build/layout/comparator.gds"
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("comparator")
-
-LAYER = {
-    "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-    "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0), "m3pin": (30, 2),
-}
-index = {name: layout.layer(*number) for name, number in LAYER.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def um(value):
-    return f"{value:.3f}u"
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"PCell {pcell} not found")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+drawing = Drawing("comparator")
+layout, top, index = drawing.layout, drawing.top, drawing.index
+box, place, via = drawing.box, drawing.place, drawing.via
 
 
 def via12(x, y):
     box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("m2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
-
-
-def via(x, y, lower, upper):
-    metals = ["m1", "m2", "m3", "m4", "m5"]
-    first, last = metals.index(lower), metals.index(upper)
-    for level in range(first, last):
-        box(f"via{level + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for level in range(first, last + 1):
-        width, height = (0.3, 0.3) if level == 0 else (0.5, 0.29)
-        box(metals[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def capacitor(channel, name, x, y):

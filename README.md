@@ -440,7 +440,7 @@ Icarus at the defaults of that revision.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, csa, follower, shaper, comparator, selftest; channel.spice joins them |
-| layout/ | csa.py and comparator.py, the klayout.db scripts that draw the two blocks, and picture.py, which renders doc/csa_layout.png and doc/comparator_layout.png |
+| layout/ | csa.py and comparator.py, the klayout.db scripts that draw the two blocks, drawing.py with the layers and drawing steps they share, and picture.py, which renders doc/csa_layout.png and doc/comparator_layout.png |
 | benches/ | ngspice decks, one a bench, the harness that the channel decks include, the V_BG guard, the detector's bench model and the pulse measurement script; benches/README.md says what each deck drives and prints and where its run lands |
 | benches/model/ | the model bench: model.py, its decks model_*.sp, its measurements modelfit.py and its Icarus testbench model_events.sv |
 | rtl/ | the self-test sequencer in SystemVerilog |
