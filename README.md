@@ -35,7 +35,7 @@ The detector's cathode goes to DET, which follows AVDD through 2.5 MOhm and 40 p
 csa and that capacitor, which costs 2.5 % of the signal. A PMOS bypass holds DET at AVDD while the
 channel is held and opens some 40 us before READY rises. A comparator on AVDD - DET of 30 mV
 (V_BG times a ratio of rppd) pulls READY low at once, clears the timer and so closes the bypass
-again, for supply ramps or steps that DET cannot follow.
+again, for rising supply ramps or steps that DET cannot follow.
 
 The csa (OTA, Cf, MP2 and the feedback bias cell) is drawn by a klayout.db script, with MP3A, MP2
 and MP3B common-centroid in one orientation, the 25:1 mirror as a common-centroid array with MN2 on
@@ -493,6 +493,7 @@ drawn. Known weaknesses that no row holds:
   feedback_length fault runs again, is the longest single job. Each operating point takes some
   1,200 to 1,400 Newton iterations by dynamic gmin stepping, and KLU loses it on about one mismatch
   sample in 25, where the decks run again on the sparse solver.
+- A fast fall of AVDD is not held until AVDD passes about 2.7 V; at fast_hot it gives false hits.
 - The comparator's supply detector diodes XMD1 and XMD2 have their well on their drain, so their
   source junctions conduct (doc/failures.rst). Not fixed.
 - `make crossings` was not run on the drawn comparator, and the fast_cold crossing (ff, 0 C,
